@@ -18,7 +18,16 @@ aseq [d_clk d_rst_n d_req d_req_lo d_trip] [d_sel_lo d_fire d_ready d_reject d_e
 
 * outputs
 aout [d_sel_lo d_fire d_ready d_reject d_err]
-+    [%vd(SEL_LO VSS) %vd(FIRE VSS) %vd(READY VSS) %vd(REJECT VSS) %vd(ERR VSS)] ad_seq_out
++    [%vd(q_sel_lo VSS) %vd(q_fire VSS) %vd(q_ready VSS) %vd(q_reject VSS) %vd(q_err VSS)] ad_seq_out
 .model ad_seq_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* output port buffers
+* The flow ends every output port in its port buffer (buf_4), so the macro pins
+* see that cell's edge and drive rather than the bridge's.
+xob_sel    q_sel_lo VSS VSS VDD VDD SEL_LO sky130_fd_sc_hd__buf_4
+xob_fire   q_fire   VSS VSS VDD VDD FIRE   sky130_fd_sc_hd__buf_4
+xob_ready  q_ready  VSS VSS VDD VDD READY  sky130_fd_sc_hd__buf_4
+xob_reject q_reject VSS VSS VDD VDD REJECT sky130_fd_sc_hd__buf_4
+xob_err    q_err    VSS VSS VDD VDD ERR    sky130_fd_sc_hd__buf_4
 
 .ends ad_seq_io
