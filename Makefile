@@ -10,9 +10,9 @@ XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subc
 PYTHON     ?= python3
 CONFIG     := signoff/autodrop.toml
 
-.PHONY: all netlists rtl hop test clean
+.PHONY: all netlists rtl hop test clean layout layout-png
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # main job: one down-hop and one up-hop at typical, with a plot of VDDINT
@@ -87,3 +87,27 @@ build/rtl/ad_seq_cosim.spice: build/rtl/ad_seq.vvp
 
 build/rtl:
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# drawn core: Magic script to GDS in build/layout, pictures in doc/
+# ----------------------------------------------------------------------------
+
+DRAWN_CELLS := ad_dropper ad_driver
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/draw.tcl | build/layout
+	rm -f $@
+	OUT_DIR=build/layout CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+build/layout:
+	mkdir -p $@
+
+layout-png: layout
+	for cell in $(DRAWN_CELLS); do \
+	    GDS=build/layout/$$cell.gds PNG=doc/layout_$$cell.png \
+	    LYP=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    klayout -zz -r tools/layout_png.py || exit 1; \
+	done

@@ -1,0 +1,504 @@
+# ----------------------------------------------------------------------------
+# draw.tcl  Magic layout of the drawn core
+# ----------------------------------------------------------------------------
+
+# Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#        layout/draw.tcl, with OUT_DIR set to the folder for the GDS files.
+
+units microns
+snap internal
+drc off
+cd $env(OUT_DIR)
+
+# ----------------------------------------------------------------------------
+# painting
+# ----------------------------------------------------------------------------
+
+# Contacts and vias are painted last, lowest first, because painting a wire
+# over a contact in Magic replaces the contact.
+set cut_layers {ndiffc pdiffc psc nsc polycont mcon via1 via2 via3 mimcc}
+set cuts {}
+proc rect {layer x0 y0 x1 y1} {
+    global cut_layers cuts
+    if {[lsearch $cut_layers $layer] >= 0} {
+        lappend cuts [list $layer $x0 $y0 $x1 $y1]
+        return
+    }
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc paint_cuts {} {
+    global cut_layers cuts
+    foreach layer $cut_layers {
+        foreach cut $cuts {
+            lassign $cut cut_layer x0 y0 x1 y1
+            if {$cut_layer eq $layer} {
+                box $x0 $y0 $x1 $y1
+                paint $layer
+            }
+        }
+    }
+    set cuts {}
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box $x0 $y0 $x1 $y1
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make
+}
+
+# via stacks, each centred on (x, y)
+proc via_li_m1 {x y} {
+    rect li   [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect m1   [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
+}
+proc via_m1_m2 {x y} {
+    rect m1   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect m2   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+proc via_m3_m4 {x y} {
+    rect m3   [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect m4   [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
+}
+proc via_m2_m3 {x y} {
+    rect m2   [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect m3   [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+# ----------------------------------------------------------------------------
+# MOS row
+# ----------------------------------------------------------------------------
+
+# A row of fingers of one width and length on one diffusion, lower edge at y0.
+# seq alternates diffusion nets and gate nets, n0 g0 n1 g1 ... nk. A diffusion
+# net "-" is an uncontacted node between series gates. Each contacted
+# diffusion gets a metal1 stripe that ends at the y given for its net in ends.
+# Gates of top_net get poly contacts above the diffusion, the others below,
+# and one li bus on each side joins them.
+# Returns the x of each diffusion centre, of each gate centre, and the row end.
+set sd_len 0.36
+proc mos_row {kind x0 y0 w l seq ends top_net} {
+    global sd_len
+    set diff_type [dict get {nfet ndiff pfet pdiff nfetlvt ndiff pfetlvt pdiff} $kind]
+    set cont_type [dict get {nfet ndiffc pfet pdiffc nfetlvt ndiffc pfetlvt pdiffc} $kind]
+    set n [expr {([llength $seq] - 1) / 2}]
+    set x $x0
+    set diff_x {}
+    set gate_x {}
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend diff_x [expr {$x + $sd_len/2}]
+        set x [expr {$x + $sd_len}]
+        if {$i < $n} {
+            lappend gate_x [expr {$x + $l/2.0}]
+            set x [expr {$x + $l}]
+        }
+    }
+    set y1 [expr {$y0 + $w}]
+    rect $diff_type $x0 $y0 $x $y1
+
+    # gates, with the transistor type painted over the channel
+    set top {}
+    set bottom {}
+    for {set i 0} {$i < $n} {incr i} {
+        set gx [lindex $gate_x $i]
+        set gl [expr {$gx - $l/2.0}]
+        set gr [expr {$gx + $l/2.0}]
+        if {[lindex $seq [expr {2*$i + 1}]] eq $top_net} {
+            lappend top $gx
+            rect poly $gl [expr {$y0 - 0.13}] $gr [expr {$y1 + 0.25}]
+            rect poly [expr {$gx-0.135}] [expr {$y1+0.13}] [expr {$gx+0.135}] [expr {$y1+0.50}]
+            rect polycont [expr {$gx-0.085}] [expr {$y1+0.25}] [expr {$gx+0.085}] [expr {$y1+0.42}]
+        } else {
+            lappend bottom $gx
+            rect poly $gl [expr {$y0 - 0.25}] $gr [expr {$y1 + 0.13}]
+            rect poly [expr {$gx-0.135}] [expr {$y0-0.50}] [expr {$gx+0.135}] [expr {$y0-0.13}]
+            rect polycont [expr {$gx-0.085}] [expr {$y0-0.42}] [expr {$gx+0.085}] [expr {$y0-0.25}]
+        }
+        rect $kind $gl $y0 $gr $y1
+    }
+    if {[llength $top]} {
+        rect li [expr {[lindex $top 0]-0.165}] [expr {$y1+0.25}] [expr {[lindex $top end]+0.165}] [expr {$y1+0.42}]
+    }
+    if {[llength $bottom]} {
+        rect li [expr {[lindex $bottom 0]-0.165}] [expr {$y0-0.42}] [expr {[lindex $bottom end]+0.165}] [expr {$y0-0.25}]
+    }
+
+    # source and drain contacts, stripes on metal1
+    set cy0 [expr {$y0 + 0.125}]
+    set cy1 [expr {$y1 - 0.125}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set net [lindex $seq [expr {2*$i}]]
+        if {$net eq "-"} continue
+        set cx [lindex $diff_x $i]
+        rect $cont_type [expr {$cx-0.085}] $cy0 [expr {$cx+0.085}] $cy1
+        rect li   [expr {$cx-0.085}] [expr {$cy0-0.08}] [expr {$cx+0.085}] [expr {$cy1+0.08}]
+        rect mcon [expr {$cx-0.085}] $cy0 [expr {$cx+0.085}] $cy1
+        set yend [dict get $ends $net]
+        if {$yend > $y1} {
+            rect m1 [expr {$cx-0.115}] [expr {$cy0-0.06}] [expr {$cx+0.115}] $yend
+        } else {
+            rect m1 [expr {$cx-0.115}] $yend [expr {$cx+0.115}] [expr {$cy1+0.06}]
+        }
+    }
+    return [list $diff_x $gate_x $x]
+}
+
+# cap_mim_m3_1 of w by l with its lower left corner at (x, y): metal3 bottom
+# plate around the capm top plate, whose via3 contact array lands on metal4
+proc mim {x y w l} {
+    rect m3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+$w+0.14}] [expr {$y+$l+0.14}]
+    rect mimcap $x $y [expr {$x+$w}] [expr {$y+$l}]
+    rect m4 [expr {$x+0.1}] [expr {$y+0.1}] [expr {$x+$w-0.1}] [expr {$y+$l-0.1}]
+    rect mimcc [expr {$x+0.2}] [expr {$y+0.2}] [expr {$x+$w-0.2}] [expr {$y+$l-0.2}]
+}
+
+# n equal MIM units in a row from (x, y) on one metal3 bottom plate, top
+# plates joined on metal4; each plate goes up to its net's track, the bottom
+# plate at the left end on metal3 and the top plates at the right end on metal4
+proc mim_row {x y w l n top bottom track_y} {
+    set gap 1.0
+    set xr [expr {$x + $n*$w + ($n-1)*$gap}]
+    rect m3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$xr+0.14}] [expr {$y+$l+0.14}]
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$x + $i*($w+$gap)}]
+        mim $cx $y $w $l
+        if {$i > 0} {
+            rect m4 [expr {$cx-$gap-0.2}] [expr {$y+0.1}] [expr {$cx+0.2}] [expr {$y+$l-0.1}]
+        }
+    }
+    set yb [dict get $track_y $bottom]
+    rect m3 [expr {$x-0.14}] [expr {$y+$l}] [expr {$x+0.46}] [expr {$yb+0.2}]
+    via_m2_m3 [expr {$x+0.16}] $yb
+    set yt [dict get $track_y $top]
+    rect m4 [expr {$xr-0.6}] [expr {$y+$l-0.2}] [expr {$xr-0.1}] [expr {$yt+0.22}]
+    via_m3_m4 [expr {$xr-0.35}] $yt
+    via_m2_m3 [expr {$xr-0.35}] $yt
+    return $xr
+}
+
+# MIM units in a row by pattern, one letter a unit, on one metal3 bottom
+# plate; nets maps each letter to its top plate's net, and each top plate goes
+# up to its track on metal4 by a finger of its own
+proc mim_pattern {x y w l pattern nets bottom track_y} {
+    set gap 1.0
+    set n [string length $pattern]
+    set xr [expr {$x + $n*$w + ($n-1)*$gap}]
+    rect m3 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$xr+0.14}] [expr {$y+$l+0.14}]
+    set fingers {}
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$x + $i*($w+$gap)}]
+        mim $cx $y $w $l
+        set net [dict get $nets [string index $pattern $i]]
+        set fx [expr {$cx + $w/2.0}]
+        set yt [dict get $track_y $net]
+        rect m4 [expr {$fx-0.25}] [expr {$y+$l-0.2}] [expr {$fx+0.25}] [expr {$yt+0.22}]
+        via_m3_m4 $fx $yt
+        via_m2_m3 $fx $yt
+        lappend fingers [list $net $fx cap]
+    }
+    set yb [dict get $track_y $bottom]
+    rect m3 [expr {$x-0.14}] [expr {$y+$l}] [expr {$x+0.46}] [expr {$yb+0.2}]
+    via_m2_m3 [expr {$x+0.16}] $yb
+    lappend fingers [list $bottom [expr {$x+0.16}] cap]
+    return $fingers
+}
+
+# substrate or well tap stripe, li and metal1 on top
+proc tap {kind x0 y0 x1 y1} {
+    set tap_type  [dict get {p psubdiff n nsubdiff} $kind]
+    set cont_type [dict get {p psc n nsc} $kind]
+    rect $tap_type $x0 $y0 $x1 $y1
+    rect $cont_type [expr {$x0+0.12}] [expr {$y0+0.12}] [expr {$x1-0.12}] [expr {$y1-0.12}]
+    rect li [expr {$x0+0.04}] [expr {$y0+0.04}] [expr {$x1-0.04}] [expr {$y1-0.04}]
+    rect mcon [expr {$x0+0.12}] [expr {$y0+0.12}] [expr {$x1-0.12}] [expr {$y1-0.12}]
+    rect m1 [expr {$x0+0.06}] [expr {$y0+0.06}] [expr {$x1-0.06}] [expr {$y1-0.06}]
+}
+
+# four tap stripes around a box
+proc guard_ring {kind x0 y0 x1 y1 width} {
+    tap $kind $x0 $y0 $x1 [expr {$y0+$width}]
+    tap $kind $x0 [expr {$y1-$width}] $x1 $y1
+    tap $kind $x0 $y0 [expr {$x0+$width}] $y1
+    tap $kind [expr {$x1-$width}] $y0 $x1 $y1
+}
+
+proc finish {cell} {
+    paint_cuts
+    select top cell
+    save $cell
+    gds write $cell.gds
+}
+
+# ----------------------------------------------------------------------------
+# one-row cells
+# ----------------------------------------------------------------------------
+
+# Devices stand in one row, each on a diffusion of its own, bottoms aligned at
+# y = 0, in segments of one well: p-substrate for NMOS, an n-well for PMOS of
+# one body net. Every source, drain and gate comes down on metal1 to a metal2
+# track of its net in the channel below the row; tracks lists the nets from
+# the top down. A device is {kind w l nf drain gate source body}; a matched
+# group is {group kind w l seq gate_net body}, a finger sequence drawn as one
+# diffusion. A tap strip above each segment ties its well to its body net.
+# MIM rows go below the channel: {row top bottom w l n per_row} or
+# {pattern letters nets bottom w l}.
+set track_pitch 0.6
+proc row_cell {devices tracks {caps {}}} {
+    global track_pitch
+    set track_y [dict create]
+    set k 0
+    foreach net $tracks {
+        dict set track_y $net [expr {-1.3 - $track_pitch*$k}]
+        incr k
+    }
+    set x 1.45
+    set wmax 0
+    set stripes {}
+    set segments {}
+    set well ""
+    foreach dev $devices {
+        if {[lindex $dev 0] eq "group"} {
+            lassign $dev - kind w l seq gate_net body
+        } else {
+            lassign $dev kind w l nf drain gate source body
+            set seq [list $source]
+            for {set i 0} {$i < $nf} {incr i} {
+                lappend seq $gate [expr {$i % 2 ? $source : $drain}]
+            }
+            set w [expr {double($w) / $nf}]
+            set gate_net $gate
+        }
+        set this_well [expr {[string match p* $kind] ? "n $body" : "p $body"}]
+        if {$this_well ne $well} {
+            if {$well ne ""} { set x [expr {$x + 2.8}] }
+            lappend segments [list $this_well [expr {$x - 0.6}] 0]
+            set well $this_well
+        }
+        set ends [dict create]
+        foreach net $seq { dict set ends $net [expr {[dict get $track_y $net] - 0.16}] }
+        lassign [mos_row $kind $x 0 $w $l $seq $ends ""] diff_x gate_x xend
+        set wmax [expr {max($wmax, $w)}]
+        foreach cx $diff_x {net} [lmap {a b} $seq {set a}] {
+            if {$net ne "-"} { lappend stripes [list $net $cx] }
+        }
+
+        # gate bus out to the left of the diffusion
+        set gx [expr {$x - 0.45}]
+        rect li [expr {$gx-0.085}] -0.42 [lindex $gate_x 0] -0.25
+        via_li_m1 $gx -0.335
+        rect m1 [expr {$gx-0.115}] [expr {[dict get $track_y $gate_net] - 0.16}] [expr {$gx+0.115}] -0.3
+        lappend stripes [list $gate_net $gx]
+        lset segments end 2 [expr {$xend + 0.6}]
+        set x [expr {$xend + 1.25}]
+    }
+
+    # taps and wells, each with a stripe down to its body track at its right end
+    set ty0 [expr {$wmax + 0.9}]
+    set ty1 [expr {$ty0 + 0.41}]
+    set xmax 0
+    foreach segment $segments {
+        lassign $segment type_body x0 x1
+        lassign $type_body type body
+        tap $type [expr {$x0-0.3}] $ty0 [expr {$x1+0.6}] $ty1
+        if {$type eq "n"} {
+            rect nwell [expr {$x0-0.5}] -0.6 [expr {$x1+0.8}] [expr {$ty1+0.2}]
+        }
+        rect m1 [expr {$x1+0.25}] [expr {[dict get $track_y $body] - 0.16}] [expr {$x1+0.54}] $ty1
+        lappend stripes [list $body [expr {$x1+0.395}]]
+        set xmax [expr {max($xmax, $x1 + 1.0)}]
+    }
+
+    # MIM rows below the channel
+    set y [expr {-1.3 - $track_pitch*[llength $tracks] - 2.0}]
+    foreach cap $caps {
+        if {[lindex $cap 0] eq "pattern"} {
+            lassign $cap - letters nets bottom w l
+            set y [expr {$y - $l}]
+            lappend stripes {*}[mim_pattern 1.0 $y $w $l $letters $nets $bottom $track_y]
+            set y [expr {$y - 2.0}]
+            continue
+        }
+        lassign $cap - top bottom w l n per_row
+        while {$n > 0} {
+            set y [expr {$y - $l}]
+            set xr [mim_row 1.0 $y $w $l [expr {min($n, $per_row)}] $top $bottom $track_y]
+            lappend stripes [list $top [expr {$xr-0.35}] cap] [list $bottom 1.16 cap]
+            set y [expr {$y - 2.0}]
+            set n [expr {$n - $per_row}]
+        }
+    }
+
+    # tracks and their vias
+    foreach net $tracks {
+        set y [dict get $track_y $net]
+        set xs {}
+        foreach stripe $stripes {
+            lassign $stripe stripe_net sx kind
+            if {$stripe_net ne $net} continue
+            lappend xs $sx
+            if {$kind ne "cap"} { via_m1_m2 $sx $y }
+        }
+        if {![llength $xs]} continue
+        set xs [lsort -real $xs]
+        rect m2 [expr {[lindex $xs 0]-0.2}] [expr {$y-0.2}] [expr {[lindex $xs end]+0.2}] [expr {$y+0.2}]
+        set xmax [expr {max($xmax, [lindex $xs end] + 0.6)}]
+    }
+    return [list $track_y $xmax $ty1]
+}
+
+# ----------------------------------------------------------------------------
+# ad_dropper
+# ----------------------------------------------------------------------------
+
+# One row for each stage of the reference stack, whose par parallel fingers sit
+# in the middle of the row between dropper fingers, pairs pairs of them on each
+# side. Stage k joins node k (above its row) to node k + 1 (below it), so the
+# rows stack the stages and neighbouring rows share a node bus; node 0 is R
+# (the reference diode) and the last node is S. Every unit is the same finger,
+# so the reference sees the dropper's own surroundings.
+proc draw_ad_dropper {} {
+    global dropper_stages dropper_par dropper_pairs dropper_w dropper_l sd_len
+    file delete -force ad_dropper.mag
+    load ad_dropper
+    set w $dropper_w
+    set l $dropper_l
+    set pitch [expr {$w + 3.2}]
+    set finger [expr {$sd_len + $l}]
+    set x_left 0.0
+    set x_mid [expr {$x_left + 2*$dropper_pairs*$finger + $sd_len + 1.2}]
+    set x_right [expr {$x_mid + $dropper_par*$finger + $sd_len + 1.2}]
+    set x_end [expr {$x_right + 2*$dropper_pairs*$finger + $sd_len}]
+    set side_seq {S}
+    for {set i 0} {$i < $dropper_pairs} {incr i} { lappend side_seq G D G S }
+
+    for {set r 0} {$r < $dropper_stages} {incr r} {
+        set y0 [expr {-$r * $pitch}]
+        set y1 [expr {$y0 + $w}]
+        set y_d [expr {$y1 + 1.0}]
+        set y_n [expr {$y1 + 1.6}]
+        set y_s [expr {$y0 - 1.0}]
+        set y_next [expr {$y0 - 1.6}]
+        set a [expr {$r == 0 ? "R" : "n$r"}]
+        set b [expr {$r == $dropper_stages - 1 ? "S" : "n[expr {$r+1}]"}]
+
+        # dropper fingers at both sides, gates on top
+        set ends [dict create D [expr {$y_d+0.16}] S [expr {$y_s-0.16}]]
+        foreach x0 [list $x_left $x_right] {
+            lassign [mos_row nfet $x0 $y0 $w $l $side_seq $ends G] diff_x
+            foreach cx $diff_x {net} [lmap {p q} $side_seq {set p}] {
+                if {$net eq "D"} { via_m1_m2 $cx $y_d } else { via_m1_m2 $cx $y_s }
+            }
+        }
+        rect li [expr {$x_left-1.2}] [expr {$y1+0.25}] [expr {$x_end-0.3}] [expr {$y1+0.42}]
+        rect m2 [expr {$x_left-0.3}] [expr {$y_d-0.2}] [expr {$x_end+1.3}] [expr {$y_d+0.2}]
+        rect m2 [expr {$x_left-0.3}] [expr {$y_s-0.2}] [expr {$x_end+3.16}] [expr {$y_s+0.2}]
+
+        # stack stage in the middle, gates below on R
+        set seq [list $a]
+        for {set i 0} {$i < $dropper_par} {incr i} { lappend seq R [expr {$i % 2 ? $a : $b}] }
+        set y_b [expr {$b eq "S" ? $y_s : $y_next}]
+        set ends [dict create $a [expr {$y_n+0.16}] $b [expr {$y_b-0.16}]]
+        lassign [mos_row nfet $x_mid $y0 $w $l $seq $ends ""] diff_x
+        foreach cx $diff_x {net} [lmap {p q} $seq {set p}] {
+            if {$net eq $a} { via_m1_m2 $cx $y_n } else { via_m1_m2 $cx $y_b }
+        }
+        set x_n0 [expr {$r == 0 ? $x_left - 2.9 : $x_mid - 0.3}]
+        rect m2 $x_n0 [expr {$y_n-0.2}] [expr {$x_right-0.9}] [expr {$y_n+0.2}]
+        rect li [expr {$x_left-2.9}] [expr {$y0-0.42}] [expr {$x_right-1.0}] [expr {$y0-0.25}]
+
+        # substrate taps in the gaps between the dropper and the stack
+        foreach tx [list [expr {$x_mid-0.805}] [expr {$x_right-0.805}]] {
+            rect psubdiff $tx [expr {$y0-0.1}] [expr {$tx+0.41}] [expr {$y1+0.1}]
+            rect psc [expr {$tx+0.12}] [expr {$y0+0.02}] [expr {$tx+0.29}] [expr {$y1-0.02}]
+            rect li [expr {$tx+0.12}] [expr {$y0-0.06}] [expr {$tx+0.29}] [expr {$y1+0.06}]
+            rect mcon [expr {$tx+0.12}] [expr {$y0+0.02}] [expr {$tx+0.29}] [expr {$y1-0.02}]
+            rect m1 [expr {$tx+0.06}] [expr {$y_s-0.16}] [expr {$tx+0.35}] [expr {$y1-0.02}]
+            via_m1_m2 [expr {$tx+0.205}] $y_s
+        }
+
+        # spines at the left: G on metal3, R on metal3 further out
+        via_li_m1 [expr {$x_left-1.0}] [expr {$y1+0.335}]
+        via_m1_m2 [expr {$x_left-1.0}] [expr {$y1+0.335}]
+        via_m2_m3 [expr {$x_left-1.0}] [expr {$y1+0.335}]
+        via_li_m1 [expr {$x_left-2.7}] [expr {$y0-0.335}]
+        via_m1_m2 [expr {$x_left-2.7}] [expr {$y0-0.335}]
+        via_m2_m3 [expr {$x_left-2.7}] [expr {$y0-0.335}]
+        if {$r == 0} { via_m2_m3 [expr {$x_left-2.7}] $y_n }
+
+        # D buses to the D spine, S buses to the guard ring
+        via_m2_m3 [expr {$x_end+1.0}] $y_d
+        via_m1_m2 [expr {$x_end+2.995}] $y_s
+    }
+    set y_top [expr {$dropper_w + 1.6 + 0.6}]
+    set y_bot [expr {-($dropper_stages-1)*$pitch - 1.0 - 0.6}]
+    rect m3 [expr {$x_left-1.2}] $y_bot [expr {$x_left-0.8}] [expr {$y_top+0.8}]
+    rect m3 [expr {$x_left-2.9}] $y_bot [expr {$x_left-2.5}] [expr {$y_top+0.8}]
+    rect m3 [expr {$x_end+0.8}] $y_bot [expr {$x_end+1.2}] [expr {$y_top+0.8}]
+
+    # guard ring on S around the array
+    guard_ring p [expr {$x_left-3.8}] [expr {$y_bot-1.0}] [expr {$x_end+3.2}] [expr {$y_top+1.7}] 0.41
+
+    pin D m3 [expr {$x_end+0.8}] [expr {$y_top+0.3}] [expr {$x_end+1.2}] [expr {$y_top+0.8}]
+    pin G m3 [expr {$x_left-1.2}] [expr {$y_top+0.3}] [expr {$x_left-0.8}] [expr {$y_top+0.8}]
+    pin R m3 [expr {$x_left-2.9}] [expr {$y_top+0.3}] [expr {$x_left-2.5}] [expr {$y_top+0.8}]
+    pin S m1 [expr {$x_left-3.74}] [expr {$y_bot-0.94}] [expr {$x_end+3.14}] [expr {$y_bot-0.65}]
+    finish ad_dropper
+}
+
+# ----------------------------------------------------------------------------
+# ad_driver
+# ----------------------------------------------------------------------------
+
+proc draw_ad_driver {} {
+    file delete -force ad_driver.mag
+    load ad_driver
+    set devices {
+        {nfet    0.5  0.15 1 tripb TRIP  VSS VSS}
+        {nfet    3    0.15 1 onb   FIRE  mid VSS}
+        {nfet    3    0.15 1 mid   tripb VSS VSS}
+        {nfet    3    0.15 1 on    onb   VSS VSS}
+        {nfetlvt 12   0.15 4 G     on    VGD VSS}
+        {nfet    4    0.15 2 G     onb   VSS VSS}
+        {nfet    2    2    1 pref  IBN   VSS VSS}
+        {nfet    0.42 0.25 1 VGD   VGD   VSS VSS}
+        {pfet    1    0.15 1 tripb TRIP  VDD VDD}
+        {pfet    3    0.15 1 onb   FIRE  VDD VDD}
+        {pfet    3    0.15 1 onb   tripb VDD VDD}
+        {pfet    6    0.15 2 on    onb   VDD VDD}
+        {pfetlvt 16   0.35 4 VGD   onb   G   VDD}
+        {pfet    4    1    2 pref  pref  VDD VDD}
+        {pfet    6    1    3 VGD   pref  VDD VDD}
+    }
+    set tracks {VDD TRIP FIRE tripb mid onb on G VGD pref IBN VSS}
+    set caps {{row VGD VSS 30 30 10 2}}
+    lassign [row_cell $devices $tracks $caps] track_y xmax ytop
+    foreach net {VDD VSS VGD FIRE TRIP G IBN} {
+        set y [dict get $track_y $net]
+        rect m2 0 [expr {$y-0.2}] $xmax [expr {$y+0.2}]
+        pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+    }
+    finish ad_driver
+}
+
+# ----------------------------------------------------------------------------
+# cells
+# ----------------------------------------------------------------------------
+
+set dropper_stages 16
+set dropper_par    16
+set dropper_pairs  4
+set dropper_w      0.42
+set dropper_l      0.35
+foreach cell [split $env(CELLS) " "] {
+    if {[catch {draw_$cell} message]} {
+        puts "draw.tcl: $cell failed: $message"
+        exit 1
+    }
+}
+quit -noprompt
