@@ -6,159 +6,215 @@ S {}
 E {}
 T {----------------------------------------------------------------------------
 ad_driver.sch  Dropper gate driver with VGD rail
-----------------------------------------------------------------------------} -260 -420 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -200 -290 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} -200 -260 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/opin.sym} -200 -230 0 0 {name=p3 lab=VGD sim_pinnumber=3}
-C {devices/ipin.sym} -200 -200 0 0 {name=p4 lab=FIRE sim_pinnumber=4}
-C {devices/ipin.sym} -200 -170 0 0 {name=p5 lab=TRIP sim_pinnumber=5}
-C {devices/opin.sym} -200 -140 0 0 {name=p6 lab=G sim_pinnumber=6}
-C {devices/ipin.sym} -200 -110 0 0 {name=p7 lab=IBN sim_pinnumber=7}
-T {TRIP inverter and NAND
-----------------------------------------} 140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l1 lab=tripb}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=TRIP}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSS}
-T {small, one NAND input only} 140 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -100 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 -130 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 560 -70 0 1 {name=l6 lab=tripb}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l7 lab=TRIP}
-C {devices/lab_pin.sym} 560 -100 0 1 {name=l8 lab=VDD}
-T {2:1 for a balanced edge} 480 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -100 0 0 {name=MN2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -130 0 1 {name=l9 lab=onb}
-C {devices/lab_pin.sym} 860 -100 0 0 {name=l10 lab=FIRE}
-C {devices/lab_pin.sym} 900 -70 0 1 {name=l11 lab=mid}
-C {devices/lab_pin.sym} 900 -100 0 1 {name=l12 lab=VSS}
-T {series pair at 3 um for a fast
-fall of onb after FIRE} 820 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -100 0 0 {name=MN3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -130 0 1 {name=l13 lab=mid}
-C {devices/lab_pin.sym} 1200 -100 0 0 {name=l14 lab=tripb}
-C {devices/lab_pin.sym} 1240 -70 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1240 -100 0 1 {name=l16 lab=VSS}
-T {lower of the series pair} 1160 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -100 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -130 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 1580 -70 0 1 {name=l18 lab=onb}
-C {devices/lab_pin.sym} 1540 -100 0 0 {name=l19 lab=FIRE}
-C {devices/lab_pin.sym} 1580 -100 0 1 {name=l20 lab=VDD}
-T {rising onb ends the pulse,
-sized for tau_OFF} 1500 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l22 lab=onb}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l23 lab=tripb}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l24 lab=VDD}
-T {TRIP path, sets tau_OFF} 140 245 0 0 0.2 0.2 {}
-T {Gate switch
-----------------------------------------} 140 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l25 lab=on}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l26 lab=onb}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 220 500 0 1 {name=l28 lab=VSS}
-T {drives the TG NMOS only} 140 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 0 {name=MP4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 470 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 560 530 0 1 {name=l30 lab=on}
-C {devices/lab_pin.sym} 520 500 0 0 {name=l31 lab=onb}
-C {devices/lab_pin.sym} 560 500 0 1 {name=l32 lab=VDD}
-T {2:1, fast rise of the TG gate} 480 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 500 0 0 {name=MN5 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 900 470 0 1 {name=l33 lab=G}
-C {devices/lab_pin.sym} 860 500 0 0 {name=l34 lab=on}
-C {devices/lab_pin.sym} 900 530 0 1 {name=l35 lab=VGD}
-C {devices/lab_pin.sym} 900 500 0 1 {name=l36 lab=VSS}
-T {LVT TG NMOS carries most of the
-gate charge. LVT keeps it strong
-with VGD near 0.85 V at ss_cold} 820 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 500 0 0 {name=MP5 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1240 470 0 1 {name=l37 lab=G}
-C {devices/lab_pin.sym} 1240 530 0 1 {name=l38 lab=VGD}
-C {devices/lab_pin.sym} 1200 500 0 0 {name=l39 lab=onb}
-C {devices/lab_pin.sym} 1240 500 0 1 {name=l40 lab=VDD}
-T {LVT TG PMOS shares the last tens
-of mV to VGD (L is the LVT minimum)} 1160 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 470 0 1 {name=l41 lab=G}
-C {devices/lab_pin.sym} 1540 500 0 0 {name=l42 lab=onb}
-C {devices/lab_pin.sym} 1580 530 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 1580 500 0 1 {name=l44 lab=VSS}
-T {pull-down, the OFF path} 1500 545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 800 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 770 0 1 {name=l45 lab=onb}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l46 lab=VSS}
-T {estimated wire load} 140 845 0 0 0.2 0.2 {}
-C {devices/capa.sym} 540 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l47 lab=on}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l48 lab=VSS}
-T {estimated wire load} 480 845 0 0 0.2 0.2 {}
-C {devices/capa.sym} 880 800 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 880 770 0 1 {name=l49 lab=G}
-C {devices/lab_pin.sym} 880 830 0 1 {name=l50 lab=VSS}
-T {estimated wire load} 820 845 0 0 0.2 0.2 {}
+----------------------------------------------------------------------------} -420 -700 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -360 -600 0 0 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} -360 -570 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/opin.sym} -360 -540 0 0 {name=p3 lab=VGD sim_pinnumber=3}
+C {devices/ipin.sym} -360 -510 0 0 {name=p4 lab=FIRE sim_pinnumber=4}
+C {devices/ipin.sym} -360 -480 0 0 {name=p5 lab=TRIP sim_pinnumber=5}
+C {devices/opin.sym} -360 -450 0 0 {name=p6 lab=G sim_pinnumber=6}
+C {devices/ipin.sym} -360 -420 0 0 {name=p7 lab=IBN sim_pinnumber=7}
+T {Gate logic
+----------------------------------------} -20 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -350 20 -270 {}
+N -20 -380 -20 -240 {}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l1 lab=TRIP}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -380 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MN3 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 260 -350 420 -350 {}
+N 420 -350 420 -270 {}
+N 420 -210 420 -170 {}
+N 20 -310 340 -310 {}
+N 340 -310 340 -380 {}
+N 340 -380 380 -380 {}
+N 340 -310 340 -140 {}
+N 340 -140 380 -140 {}
+C {devices/lab_pin.sym} 220 -380 0 0 {name=l2 lab=FIRE}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l3 lab=FIRE}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -380 0 0 {name=MP4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -240 0 0 {name=MN4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 580 -350 580 -270 {}
+N 540 -380 540 -240 {}
+N 420 -310 540 -310 {}
+N 20 -380 20 -410 {}
+N 20 -410 20 -440 {}
+N 260 -380 260 -410 {}
+N 260 -410 260 -440 {}
+N 420 -380 420 -410 {}
+N 420 -410 420 -440 {}
+N 580 -380 580 -410 {}
+N 580 -410 580 -440 {}
+N 20 -440 580 -440 {}
+C {devices/lab_pin.sym} 20 -440 0 0 {name=l5 lab=VDD}
+N 20 -240 20 -210 {}
+N 20 -210 20 -80 {}
+N 420 -140 420 -110 {}
+N 420 -110 420 -80 {}
+N 580 -240 580 -210 {}
+N 580 -210 580 -80 {}
+N 20 -80 580 -80 {}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -240 0 0 {name=MN5 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -380 0 0 {name=MP5 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 580 -300 700 -300 {}
+N 700 -300 700 -240 {}
+N 700 -240 740 -240 {}
+C {devices/lab_pin.sym} 880 -380 0 0 {name=l7 lab=onb}
+C {devices/lab_pin.sym} 920 -380 0 1 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 780 -240 0 1 {name=l9 lab=VSS}
+N 780 -210 780 -180 {}
+N 780 -180 920 -180 {}
+N 920 -350 920 -180 {}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l10 lab=VGD}
+C {devices/lab_pin.sym} 540 -380 0 0 {name=l11 lab=onb}
+C {devices/lab_pin.sym} 740 -240 0 0 {name=l12 lab=on}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -240 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -240 0 0 {name=MN7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -240 0 0 {name=l13 lab=onb}
+C {devices/lab_pin.sym} 1240 -240 0 0 {name=l14 lab=TRIP}
+N 1120 -240 1120 -210 {}
+N 1120 -210 1120 -180 {}
+N 1280 -240 1280 -210 {}
+N 1280 -210 1280 -180 {}
+N 1120 -180 1280 -180 {}
+C {devices/lab_pin.sym} 1280 -180 0 1 {name=l15 lab=VSS}
+N 780 -270 780 -470 {}
+N 780 -470 1280 -470 {}
+N 1280 -470 1280 -270 {}
+N 920 -410 920 -470 {}
+N 1120 -270 1120 -470 {}
+T {LVT switch pair passes
+VGD fully at ss_cold} 760 -160 0 0 0.2 0.2 {}
+T {TRIP pulls G down
+without the logic delay} 1240 -160 0 0 0.2 0.2 {}
 T {VGD rail
-----------------------------------------} 140 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN7 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l51 lab=pref}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l52 lab=IBN}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l54 lab=VSS}
-T {about 3.2 uA from IBN. Full width
-at double length avoids the narrow-
-width shift of a W=1 copy} 140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 1100 0 0 {name=MP6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1070 0 1 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 560 1130 0 1 {name=l56 lab=pref}
-C {devices/lab_pin.sym} 520 1100 0 0 {name=l57 lab=pref}
-C {devices/lab_pin.sym} 560 1100 0 1 {name=l58 lab=VDD}
-T {PMOS diode, two units} 480 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1100 0 0 {name=MP7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1070 0 1 {name=l59 lab=VDD}
-C {devices/lab_pin.sym} 900 1130 0 1 {name=l60 lab=pref}
-C {devices/lab_pin.sym} 860 1100 0 0 {name=l61 lab=pref}
-C {devices/lab_pin.sym} 900 1100 0 1 {name=l62 lab=VDD}
-T {second diode unit} 820 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 1100 0 0 {name=MP8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1070 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1240 1130 0 1 {name=l64 lab=VGD}
-C {devices/lab_pin.sym} 1200 1100 0 0 {name=l65 lab=pref}
-C {devices/lab_pin.sym} 1240 1100 0 1 {name=l66 lab=VDD}
-T {three units, about 4.8 uA into
-the VGD diode} 1160 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1100 0 0 {name=MP9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1070 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 1580 1130 0 1 {name=l68 lab=VGD}
-C {devices/lab_pin.sym} 1540 1100 0 0 {name=l69 lab=pref}
-C {devices/lab_pin.sym} 1580 1100 0 1 {name=l70 lab=VDD}
-T {output unit} 1500 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MP10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1370 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 220 1430 0 1 {name=l72 lab=VGD}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l73 lab=pref}
-C {devices/lab_pin.sym} 220 1400 0 1 {name=l74 lab=VDD}
-T {output unit} 140 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1400 0 0 {name=MN8 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1370 0 1 {name=l75 lab=VGD}
-C {devices/lab_pin.sym} 520 1400 0 0 {name=l76 lab=VGD}
-C {devices/lab_pin.sym} 560 1430 0 1 {name=l77 lab=VSS}
-C {devices/lab_pin.sym} 560 1400 0 1 {name=l78 lab=VSS}
-T {one finger of the dropper, so
-the rail is a 1/270 copy} 480 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1370 0 1 {name=l79 lab=VGD}
-C {devices/lab_pin.sym} 880 1430 0 1 {name=l80 lab=VSS}
-T {10 x 1.8 pF holds the sag under 8 mV
-while the dropper gate takes its charge} 820 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1220 1400 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l81 lab=pref}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l82 lab=VSS}
-T {estimated wire load} 1160 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1400 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1370 0 1 {name=l83 lab=VGD}
-C {devices/lab_pin.sym} 1560 1430 0 1 {name=l84 lab=VSS}
-T {estimated wire load} 1500 1445 0 0 0.2 0.2 {}
+----------------------------------------} -20 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN8 L=14.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 130 20 230 {}
+N -20 100 -20 160 {}
+N -20 160 20 160 {}
+N 140 100 100 100 {}
+N 100 100 100 160 {}
+N 100 160 20 160 {}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l16 lab=pb}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l17 lab=IBN}
+N 20 260 20 290 {}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l18 lab=VSS}
+N 20 100 20 70 {}
+N 20 70 20 40 {}
+N 180 100 180 70 {}
+N 180 70 180 40 {}
+N 20 40 180 40 {}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l19 lab=VDD}
+T {about 1.2 uA, long for
+a 0.5% mirror error} -60 320 0 0 0.2 0.2 {}
+T {PMOS 2/8 units, 1:3,
+strong inversion
+for low mismatch} 120 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 100 360 100 {}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MU2 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 180 360 180 {}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l21 lab=VSS}
+N 420 130 420 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MU3 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 260 360 260 {}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l22 lab=VSS}
+N 420 210 420 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MU4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 340 360 340 {}
+C {devices/lab_pin.sym} 420 340 0 1 {name=l23 lab=VSS}
+N 420 290 420 310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MU5 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 420 360 420 {}
+C {devices/lab_pin.sym} 420 420 0 1 {name=l24 lab=VSS}
+N 420 370 420 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MU6 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 500 360 500 {}
+C {devices/lab_pin.sym} 420 500 0 1 {name=l25 lab=VSS}
+N 420 450 420 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MU7 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 580 360 580 {}
+C {devices/lab_pin.sym} 420 580 0 1 {name=l26 lab=VSS}
+N 420 530 420 550 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=MU8 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 660 360 660 {}
+C {devices/lab_pin.sym} 420 660 0 1 {name=l27 lab=VSS}
+N 420 610 420 630 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MU9 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 100 600 100 {}
+C {devices/lab_pin.sym} 660 100 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 180 0 0 {name=MU10 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 180 600 180 {}
+C {devices/lab_pin.sym} 660 180 0 1 {name=l29 lab=VSS}
+N 660 130 660 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MU11 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 260 600 260 {}
+C {devices/lab_pin.sym} 660 260 0 1 {name=l30 lab=VSS}
+N 660 210 660 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MU12 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 340 600 340 {}
+C {devices/lab_pin.sym} 660 340 0 1 {name=l31 lab=VSS}
+N 660 290 660 310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 420 0 0 {name=MU13 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 420 600 420 {}
+C {devices/lab_pin.sym} 660 420 0 1 {name=l32 lab=VSS}
+N 660 370 660 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MU14 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 500 600 500 {}
+C {devices/lab_pin.sym} 660 500 0 1 {name=l33 lab=VSS}
+N 660 450 660 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 580 0 0 {name=MU15 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 580 600 580 {}
+C {devices/lab_pin.sym} 660 580 0 1 {name=l34 lab=VSS}
+N 660 530 660 550 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MU16 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 660 600 660 {}
+C {devices/lab_pin.sym} 660 660 0 1 {name=l35 lab=VSS}
+N 660 610 660 630 {}
+N 360 40 360 660 {}
+N 600 40 600 660 {}
+N 420 70 420 40 {}
+N 360 40 600 40 {}
+N 420 690 420 720 {}
+N 420 720 700 720 {}
+N 700 720 700 20 {}
+N 700 20 660 20 {}
+N 660 20 660 70 {}
+C {devices/lab_pin.sym} 660 690 0 1 {name=l36 lab=VSS}
+N 180 130 360 130 {}
+T {16 in series of 16 in parallel, units of the
+dropper finger, about 3.6 uA, sigma(Vt) 1.4 mV} 400 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
+N 860 90 860 40 {}
+N 860 40 600 40 {}
+C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
+T {18 pF, gate charge sags
+VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
+T {Wire loads
+--------------------} 1000 -20 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1020 120 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1020 90 0 1 {name=l38 lab=onb}
+C {devices/lab_pin.sym} 1020 150 0 1 {name=l39 lab=VSS}
+C {devices/capa.sym} 1120 120 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l40 lab=on}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l41 lab=VSS}
+C {devices/capa.sym} 1220 120 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1220 90 0 1 {name=l42 lab=G}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l43 lab=VSS}
+C {devices/capa.sym} 1320 120 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=l44 lab=pb}
+C {devices/lab_pin.sym} 1320 150 0 1 {name=l45 lab=VSS}
+C {devices/capa.sym} 1420 120 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l46 lab=VGD}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=G}
+C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=VGD}

@@ -5,220 +5,319 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------------------
-ad_replica.sch  Replica of driver and comparator delays
-----------------------------------------------------------------------------} -260 -420 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -200 -290 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} -200 -260 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/ipin.sym} -200 -230 0 0 {name=p3 lab=FIRE sim_pinnumber=3}
-C {devices/opin.sym} -200 -200 0 0 {name=p4 lab=REP sim_pinnumber=4}
-C {devices/ipin.sym} -200 -170 0 0 {name=p5 lab=IBN sim_pinnumber=5}
-T {TRIP inverter and NAND
-----------------------------------------} 140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l1 lab=tripb}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSS}
-T {small, one NAND input only} 140 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -100 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 -130 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 560 -70 0 1 {name=l6 lab=tripb}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 560 -100 0 1 {name=l8 lab=VDD}
-T {2:1 for a balanced edge} 480 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -100 0 0 {name=MN2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -130 0 1 {name=l9 lab=onb}
-C {devices/lab_pin.sym} 860 -100 0 0 {name=l10 lab=FIRE}
-C {devices/lab_pin.sym} 900 -70 0 1 {name=l11 lab=mid}
-C {devices/lab_pin.sym} 900 -100 0 1 {name=l12 lab=VSS}
-T {series pair at 3 um for a fast
-fall of onb after FIRE} 820 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -100 0 0 {name=MN3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -130 0 1 {name=l13 lab=mid}
-C {devices/lab_pin.sym} 1200 -100 0 0 {name=l14 lab=tripb}
-C {devices/lab_pin.sym} 1240 -70 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1240 -100 0 1 {name=l16 lab=VSS}
-T {lower of the series pair} 1160 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -100 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -130 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 1580 -70 0 1 {name=l18 lab=onb}
-C {devices/lab_pin.sym} 1540 -100 0 0 {name=l19 lab=FIRE}
-C {devices/lab_pin.sym} 1580 -100 0 1 {name=l20 lab=VDD}
-T {rising onb ends the pulse,
-sized for tau_OFF} 1500 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l22 lab=onb}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l23 lab=tripb}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l24 lab=VDD}
-T {TRIP path, sets tau_OFF} 140 245 0 0 0.2 0.2 {}
-T {Gate switch
-----------------------------------------} 140 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l25 lab=on}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l26 lab=onb}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 220 500 0 1 {name=l28 lab=VSS}
-T {drives the TG NMOS only} 140 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 0 {name=MP4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 470 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 560 530 0 1 {name=l30 lab=on}
-C {devices/lab_pin.sym} 520 500 0 0 {name=l31 lab=onb}
-C {devices/lab_pin.sym} 560 500 0 1 {name=l32 lab=VDD}
-T {2:1, fast rise of the TG gate} 480 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 500 0 0 {name=MN5 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 900 470 0 1 {name=l33 lab=grep}
-C {devices/lab_pin.sym} 860 500 0 0 {name=l34 lab=on}
-C {devices/lab_pin.sym} 900 530 0 1 {name=l35 lab=vgdr}
-C {devices/lab_pin.sym} 900 500 0 1 {name=l36 lab=VSS}
-T {LVT TG NMOS carries most of the
-gate charge. LVT keeps it strong
-with VGD near 0.85 V at ss_cold} 820 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 500 0 0 {name=MP5 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1240 470 0 1 {name=l37 lab=grep}
-C {devices/lab_pin.sym} 1240 530 0 1 {name=l38 lab=vgdr}
-C {devices/lab_pin.sym} 1200 500 0 0 {name=l39 lab=onb}
-C {devices/lab_pin.sym} 1240 500 0 1 {name=l40 lab=VDD}
-T {LVT TG PMOS shares the last tens
-of mV to VGD (L is the LVT minimum)} 1160 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 500 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 470 0 1 {name=l41 lab=grep}
-C {devices/lab_pin.sym} 1540 500 0 0 {name=l42 lab=onb}
-C {devices/lab_pin.sym} 1580 530 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 1580 500 0 1 {name=l44 lab=VSS}
-T {pull-down, the OFF path} 1500 545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 800 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 770 0 1 {name=l45 lab=onb}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l46 lab=VSS}
-T {estimated wire load} 140 845 0 0 0.2 0.2 {}
-C {devices/capa.sym} 540 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l47 lab=on}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l48 lab=VSS}
-T {estimated wire load} 480 845 0 0 0.2 0.2 {}
-C {devices/capa.sym} 880 800 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 880 770 0 1 {name=l49 lab=grep}
-C {devices/lab_pin.sym} 880 830 0 1 {name=l50 lab=VSS}
-T {estimated wire load} 820 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 800 0 0 {name=MN9 L=0.25 W=0.42 nf=1 mult=270 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 770 0 1 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 1200 800 0 0 {name=l52 lab=grep}
-C {devices/lab_pin.sym} 1240 830 0 1 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 1240 800 0 1 {name=l54 lab=VSS}
-T {dummy dropper, the same gate load
-as the real one, drain on VDD} 1160 845 0 0 0.2 0.2 {}
+ad_replica.sch  Replica of the driver and comparator delays
+----------------------------------------------------------------------------} -420 -700 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -360 -600 0 0 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} -360 -570 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/ipin.sym} -360 -540 0 0 {name=p3 lab=FIRE sim_pinnumber=3}
+C {devices/opin.sym} -360 -510 0 0 {name=p4 lab=REP sim_pinnumber=4}
+C {devices/ipin.sym} -360 -480 0 0 {name=p5 lab=IBN sim_pinnumber=5}
+T {Gate logic
+----------------------------------------} -20 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -240 0 0 {name=MN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -350 20 -270 {}
+N -20 -380 -20 -240 {}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l1 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -380 0 0 {name=MP2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MP3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -240 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MN3 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 260 -350 420 -350 {}
+N 420 -350 420 -270 {}
+N 420 -210 420 -170 {}
+N 20 -310 340 -310 {}
+N 340 -310 340 -380 {}
+N 340 -380 380 -380 {}
+N 340 -310 340 -140 {}
+N 340 -140 380 -140 {}
+C {devices/lab_pin.sym} 220 -380 0 0 {name=l2 lab=FIRE}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l3 lab=FIRE}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -380 0 0 {name=MP4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -240 0 0 {name=MN4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 580 -350 580 -270 {}
+N 540 -380 540 -240 {}
+N 420 -310 540 -310 {}
+N 20 -380 20 -410 {}
+N 20 -410 20 -440 {}
+N 260 -380 260 -410 {}
+N 260 -410 260 -440 {}
+N 420 -380 420 -410 {}
+N 420 -410 420 -440 {}
+N 580 -380 580 -410 {}
+N 580 -410 580 -440 {}
+N 20 -440 580 -440 {}
+C {devices/lab_pin.sym} 20 -440 0 0 {name=l5 lab=VDD}
+N 20 -240 20 -210 {}
+N 20 -210 20 -80 {}
+N 420 -140 420 -110 {}
+N 420 -110 420 -80 {}
+N 580 -240 580 -210 {}
+N 580 -210 580 -80 {}
+N 20 -80 580 -80 {}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -240 0 0 {name=MN5 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -380 0 0 {name=MP5 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 580 -300 700 -300 {}
+N 700 -300 700 -240 {}
+N 700 -240 740 -240 {}
+C {devices/lab_pin.sym} 880 -380 0 0 {name=l7 lab=onb}
+C {devices/lab_pin.sym} 920 -380 0 1 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 780 -240 0 1 {name=l9 lab=VSS}
+N 780 -210 780 -180 {}
+N 780 -180 920 -180 {}
+N 920 -350 920 -180 {}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l10 lab=vgdr}
+C {devices/lab_pin.sym} 540 -380 0 0 {name=l11 lab=onb}
+C {devices/lab_pin.sym} 740 -240 0 0 {name=l12 lab=on}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -240 0 0 {name=MN6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -240 0 0 {name=MN7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -240 0 0 {name=l13 lab=onb}
+C {devices/lab_pin.sym} 1240 -240 0 0 {name=l14 lab=VSS}
+N 1120 -240 1120 -210 {}
+N 1120 -210 1120 -180 {}
+N 1280 -240 1280 -210 {}
+N 1280 -210 1280 -180 {}
+N 1120 -180 1280 -180 {}
+C {devices/lab_pin.sym} 1280 -180 0 1 {name=l15 lab=VSS}
+N 780 -270 780 -470 {}
+N 780 -470 1280 -470 {}
+N 1280 -470 1280 -270 {}
+N 920 -410 920 -470 {}
+N 1120 -270 1120 -470 {}
+T {LVT switch pair passes
+VGD fully at ss_cold} 760 -160 0 0 0.2 0.2 {}
+T {TRIP pulls G down
+without the logic delay} 1240 -160 0 0 0.2 0.2 {}
 T {VGD rail
-----------------------------------------} 140 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN7 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l55 lab=pref}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l56 lab=IBN}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l57 lab=VSS}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l58 lab=VSS}
-T {about 3.2 uA from IBN. Full width
-at double length avoids the narrow-
-width shift of a W=1 copy} 140 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 1100 0 0 {name=MP6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1070 0 1 {name=l59 lab=VDD}
-C {devices/lab_pin.sym} 560 1130 0 1 {name=l60 lab=pref}
-C {devices/lab_pin.sym} 520 1100 0 0 {name=l61 lab=pref}
-C {devices/lab_pin.sym} 560 1100 0 1 {name=l62 lab=VDD}
-T {PMOS diode, two units} 480 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1100 0 0 {name=MP7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1070 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 900 1130 0 1 {name=l64 lab=pref}
-C {devices/lab_pin.sym} 860 1100 0 0 {name=l65 lab=pref}
-C {devices/lab_pin.sym} 900 1100 0 1 {name=l66 lab=VDD}
-T {second diode unit} 820 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 1100 0 0 {name=MP8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1070 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 1240 1130 0 1 {name=l68 lab=vgdr}
-C {devices/lab_pin.sym} 1200 1100 0 0 {name=l69 lab=pref}
-C {devices/lab_pin.sym} 1240 1100 0 1 {name=l70 lab=VDD}
-T {three units, about 4.8 uA into
-the VGD diode} 1160 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1100 0 0 {name=MP9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1070 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 1580 1130 0 1 {name=l72 lab=vgdr}
-C {devices/lab_pin.sym} 1540 1100 0 0 {name=l73 lab=pref}
-C {devices/lab_pin.sym} 1580 1100 0 1 {name=l74 lab=VDD}
-T {output unit} 1500 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MP10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1370 0 1 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 220 1430 0 1 {name=l76 lab=vgdr}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l77 lab=pref}
-C {devices/lab_pin.sym} 220 1400 0 1 {name=l78 lab=VDD}
-T {output unit} 140 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1400 0 0 {name=MN8 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1370 0 1 {name=l79 lab=vgdr}
-C {devices/lab_pin.sym} 520 1400 0 0 {name=l80 lab=vgdr}
-C {devices/lab_pin.sym} 560 1430 0 1 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 560 1400 0 1 {name=l82 lab=VSS}
-T {one finger of the dropper, so
-the rail is a 1/270 copy} 480 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1400 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1370 0 1 {name=l83 lab=vgdr}
-C {devices/lab_pin.sym} 880 1430 0 1 {name=l84 lab=VSS}
-T {10 x 1.8 pF holds the sag under 8 mV
-while the dropper gate takes its charge} 820 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1220 1400 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l85 lab=pref}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l86 lab=VSS}
-T {estimated wire load} 1160 1445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1400 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1370 0 1 {name=l87 lab=vgdr}
-C {devices/lab_pin.sym} 1560 1430 0 1 {name=l88 lab=VSS}
-T {estimated wire load} 1500 1445 0 0 0.2 0.2 {}
-T {Starved delay and output
-----------------------------------------} 140 1580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MN10 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1670 0 1 {name=l89 lab=x}
-C {devices/lab_pin.sym} 180 1700 0 0 {name=l90 lab=grep}
-C {devices/lab_pin.sym} 220 1730 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 220 1700 0 1 {name=l92 lab=VSS}
-T {four dropper fingers discharge x
-at about 25 uA once grep is up} 140 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 1700 0 0 {name=MN11 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1670 0 1 {name=l93 lab=x}
-C {devices/lab_pin.sym} 520 1700 0 0 {name=l94 lab=grep}
-C {devices/lab_pin.sym} 560 1730 0 1 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 560 1700 0 1 {name=l96 lab=VSS}
-T {dropper finger} 480 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1700 0 0 {name=MN12 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1670 0 1 {name=l97 lab=x}
-C {devices/lab_pin.sym} 860 1700 0 0 {name=l98 lab=grep}
-C {devices/lab_pin.sym} 900 1730 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 900 1700 0 1 {name=l100 lab=VSS}
-T {dropper finger} 820 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1700 0 0 {name=MN13 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 1670 0 1 {name=l101 lab=x}
-C {devices/lab_pin.sym} 1200 1700 0 0 {name=l102 lab=grep}
-C {devices/lab_pin.sym} 1240 1730 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1240 1700 0 1 {name=l104 lab=VSS}
-T {dropper finger} 1160 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1700 0 0 {name=C2 model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1670 0 1 {name=l105 lab=x}
-C {devices/lab_pin.sym} 1560 1730 0 1 {name=l106 lab=VSS}
-T {sets t_rep (2.15 ns at tt), trimmed
-so the tt landing sits near 1.09 V.
-About 0.1 ns per um2 of area} 1500 1745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MP12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1970 0 1 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 220 2030 0 1 {name=l108 lab=x}
-C {devices/lab_pin.sym} 180 2000 0 0 {name=l109 lab=FIRE}
-C {devices/lab_pin.sym} 220 2000 0 1 {name=l110 lab=VDD}
-T {resets x as soon as FIRE falls} 140 2045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 2000 0 0 {name=MN14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 1970 0 1 {name=l111 lab=REP}
-C {devices/lab_pin.sym} 520 2000 0 0 {name=l112 lab=x}
-C {devices/lab_pin.sym} 560 2030 0 1 {name=l113 lab=VSS}
-C {devices/lab_pin.sym} 560 2000 0 1 {name=l114 lab=VSS}
-T {output inverter for about 20 fF} 480 2045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 2000 0 0 {name=MP13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 1970 0 1 {name=l115 lab=VDD}
-C {devices/lab_pin.sym} 900 2030 0 1 {name=l116 lab=REP}
-C {devices/lab_pin.sym} 860 2000 0 0 {name=l117 lab=x}
-C {devices/lab_pin.sym} 900 2000 0 1 {name=l118 lab=VDD}
-T {2:1 for a balanced edge} 820 2045 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1220 2000 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 1970 0 1 {name=l119 lab=x}
-C {devices/lab_pin.sym} 1220 2030 0 1 {name=l120 lab=VSS}
-T {estimated wire load} 1160 2045 0 0 0.2 0.2 {}
+----------------------------------------} -20 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN8 L=14.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 130 20 230 {}
+N -20 100 -20 160 {}
+N -20 160 20 160 {}
+N 140 100 100 100 {}
+N 100 100 100 160 {}
+N 100 160 20 160 {}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l16 lab=pb}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l17 lab=IBN}
+N 20 260 20 290 {}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l18 lab=VSS}
+N 20 100 20 70 {}
+N 20 70 20 40 {}
+N 180 100 180 70 {}
+N 180 70 180 40 {}
+N 20 40 180 40 {}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l19 lab=VDD}
+T {about 1.2 uA, long for
+a 0.5% mirror error} -60 320 0 0 0.2 0.2 {}
+T {PMOS 2/8 units, 1:3,
+strong inversion
+for low mismatch} 120 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 100 360 100 {}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MU2 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 180 360 180 {}
+C {devices/lab_pin.sym} 420 180 0 1 {name=l21 lab=VSS}
+N 420 130 420 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MU3 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 260 360 260 {}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l22 lab=VSS}
+N 420 210 420 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MU4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 340 360 340 {}
+C {devices/lab_pin.sym} 420 340 0 1 {name=l23 lab=VSS}
+N 420 290 420 310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MU5 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 420 360 420 {}
+C {devices/lab_pin.sym} 420 420 0 1 {name=l24 lab=VSS}
+N 420 370 420 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MU6 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 500 360 500 {}
+C {devices/lab_pin.sym} 420 500 0 1 {name=l25 lab=VSS}
+N 420 450 420 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MU7 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 580 360 580 {}
+C {devices/lab_pin.sym} 420 580 0 1 {name=l26 lab=VSS}
+N 420 530 420 550 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=MU8 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 660 360 660 {}
+C {devices/lab_pin.sym} 420 660 0 1 {name=l27 lab=VSS}
+N 420 610 420 630 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MU9 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 100 600 100 {}
+C {devices/lab_pin.sym} 660 100 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 180 0 0 {name=MU10 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 180 600 180 {}
+C {devices/lab_pin.sym} 660 180 0 1 {name=l29 lab=VSS}
+N 660 130 660 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MU11 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 260 600 260 {}
+C {devices/lab_pin.sym} 660 260 0 1 {name=l30 lab=VSS}
+N 660 210 660 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MU12 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 340 600 340 {}
+C {devices/lab_pin.sym} 660 340 0 1 {name=l31 lab=VSS}
+N 660 290 660 310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 420 0 0 {name=MU13 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 420 600 420 {}
+C {devices/lab_pin.sym} 660 420 0 1 {name=l32 lab=VSS}
+N 660 370 660 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MU14 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 500 600 500 {}
+C {devices/lab_pin.sym} 660 500 0 1 {name=l33 lab=VSS}
+N 660 450 660 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 580 0 0 {name=MU15 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 580 600 580 {}
+C {devices/lab_pin.sym} 660 580 0 1 {name=l34 lab=VSS}
+N 660 530 660 550 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MU16 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 660 600 660 {}
+C {devices/lab_pin.sym} 660 660 0 1 {name=l35 lab=VSS}
+N 660 610 660 630 {}
+N 360 40 360 660 {}
+N 600 40 600 660 {}
+N 420 70 420 40 {}
+N 360 40 600 40 {}
+N 420 690 420 720 {}
+N 420 720 700 720 {}
+N 700 720 700 20 {}
+N 700 20 660 20 {}
+N 660 20 660 70 {}
+C {devices/lab_pin.sym} 660 690 0 1 {name=l36 lab=VSS}
+N 180 130 360 130 {}
+T {16 in series of 16 in parallel, units of the
+dropper finger, about 3.6 uA, sigma(Vt) 1.4 mV} 400 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
+N 860 90 860 40 {}
+N 860 40 600 40 {}
+C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
+T {18 pF, gate charge sags
+VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
+T {Wire loads
+--------------------} 1000 -20 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1020 120 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1020 90 0 1 {name=l38 lab=onb}
+C {devices/lab_pin.sym} 1020 150 0 1 {name=l39 lab=VSS}
+C {devices/capa.sym} 1120 120 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l40 lab=on}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l41 lab=VSS}
+C {devices/capa.sym} 1220 120 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1220 90 0 1 {name=l42 lab=grep}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l43 lab=VSS}
+C {devices/capa.sym} 1320 120 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=l44 lab=pb}
+C {devices/lab_pin.sym} 1320 150 0 1 {name=l45 lab=VSS}
+C {devices/capa.sym} 1420 120 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l46 lab=vgdr}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=grep}
+C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=vgdr}
+T {Dummy dropper and starved delay
+----------------------------------------} 1500 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -240 0 0 {name=MN9 L=0.35 W=0.42 nf=1 mult=270 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1480 -240 1440 -240 {}
+N 1440 -240 1440 -470 {}
+N 1440 -470 1280 -470 {}
+N 1520 -240 1520 -210 {}
+C {devices/lab_pin.sym} 1520 -210 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l51 lab=VDD}
+T {270 dropper units,
+drain at VDD} 1540 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -380 0 0 {name=MP8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1720 -380 1720 -410 {}
+C {devices/lab_pin.sym} 1720 -410 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l53 lab=FIRE}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -240 0 0 {name=MX1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1880 -270 1880 -310 {}
+N 1880 -240 1880 -210 {}
+C {devices/lab_pin.sym} 1880 -210 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1840 -240 0 0 {name=l55 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -240 0 0 {name=MX2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2020 -270 2020 -310 {}
+N 2020 -240 2020 -210 {}
+C {devices/lab_pin.sym} 2020 -210 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 1980 -240 0 0 {name=l57 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 -240 0 0 {name=MX3 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2160 -270 2160 -310 {}
+N 2160 -240 2160 -210 {}
+C {devices/lab_pin.sym} 2160 -210 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 2120 -240 0 0 {name=l59 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -240 0 0 {name=MX4 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2300 -270 2300 -310 {}
+N 2300 -240 2300 -210 {}
+C {devices/lab_pin.sym} 2300 -210 0 1 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 2260 -240 0 0 {name=l61 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 -240 0 0 {name=MX5 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2440 -270 2440 -310 {}
+N 2440 -240 2440 -210 {}
+C {devices/lab_pin.sym} 2440 -210 0 1 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 2400 -240 0 0 {name=l63 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -240 0 0 {name=MX6 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2580 -270 2580 -310 {}
+N 2580 -240 2580 -210 {}
+C {devices/lab_pin.sym} 2580 -210 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 2540 -240 0 0 {name=l65 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -240 0 0 {name=MX7 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2720 -270 2720 -310 {}
+N 2720 -240 2720 -210 {}
+C {devices/lab_pin.sym} 2720 -210 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 2680 -240 0 0 {name=l67 lab=grep}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 -240 0 0 {name=MX8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2860 -270 2860 -310 {}
+N 2860 -240 2860 -210 {}
+C {devices/lab_pin.sym} 2860 -210 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 2820 -240 0 0 {name=l69 lab=grep}
+N 1720 -350 1720 -310 {}
+N 1720 -310 2860 -310 {}
+T {8 dropper units discharge x
+at the dropper's current density} 1840 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 -250 0 0 {name=C2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+N 3020 -280 3020 -310 {}
+N 3020 -310 2860 -310 {}
+C {devices/lab_pin.sym} 3020 -220 0 1 {name=l70 lab=VSS}
+T {2.3 x 2.3 um, bias-timed
+part of t_rep} 3050 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 -380 0 0 {name=MP9 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 -240 0 0 {name=MN10 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3240 -350 3240 -270 {}
+N 3200 -380 3200 -240 {}
+N 3200 -310 3020 -310 {}
+N 3240 -380 3240 -410 {}
+N 3240 -240 3240 -210 {}
+C {devices/lab_pin.sym} 3240 -410 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 3240 -210 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3420 -380 0 0 {name=MP10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 -240 0 0 {name=MN11 L=1.0 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3440 -350 3440 -270 {}
+N 3400 -380 3400 -240 {}
+N 3400 -310 3240 -310 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -250 0 0 {name=C3 model=cap_mim_m3_1 W=5.12 L=5.12 MF=1 spiceprefix=X}
+N 3580 -280 3580 -310 {}
+N 3580 -310 3440 -310 {}
+C {devices/lab_pin.sym} 3580 -220 0 1 {name=l73 lab=VSS}
+T {trim: 5.12 x 5.12 um sets t_rep} 3610 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3780 -380 0 0 {name=MP11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 -240 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3800 -350 3800 -270 {}
+N 3760 -380 3760 -240 {}
+N 3760 -310 3580 -310 {}
+N 3440 -380 3440 -410 {}
+N 3440 -240 3440 -210 {}
+N 3800 -380 3800 -410 {}
+N 3800 -240 3800 -210 {}
+C {devices/lab_pin.sym} 3440 -410 0 1 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 3800 -410 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 3440 -210 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 3800 -210 0 1 {name=l77 lab=VSS}
+N 3800 -310 3880 -310 {}
+C {devices/lab_pin.sym} 3880 -310 0 1 {name=l78 lab=REP}
+T {long NMOS into C3, a delay
+that follows the logic corners} 3380 -170 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3980 -200 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3980 -230 0 1 {name=l79 lab=x}
+C {devices/lab_pin.sym} 3980 -170 0 1 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 1720 -310 0 1 {name=l81 lab=x}

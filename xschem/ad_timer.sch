@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 860 1270 0 1 {name=l161 lab=MAX}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l162 lab=MAXB}
 C {devices/lab_pin.sym} 860 1330 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 860 1300 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 1300 0 0 {name=MCT L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1300 0 0 {name=MCT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1330 0 1 {name=l165 lab=TAIL}
 C {devices/lab_pin.sym} 1140 1300 0 0 {name=l166 lab=FIREB}
 C {devices/lab_pin.sym} 1180 1270 0 1 {name=l167 lab=VDD}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 860 1590 0 1 {name=l193 lab=PD}
 C {devices/lab_pin.sym} 820 1560 0 0 {name=l194 lab=PD}
 C {devices/lab_pin.sym} 860 1530 0 1 {name=l195 lab=VDD}
 C {devices/lab_pin.sym} 860 1560 0 1 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 1560 0 0 {name=MPX L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1560 0 0 {name=MPX L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1590 0 1 {name=l197 lab=X}
 C {devices/lab_pin.sym} 1140 1560 0 0 {name=l198 lab=PD}
 C {devices/lab_pin.sym} 1180 1530 0 1 {name=l199 lab=VDD}
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 180 2600 0 0 {name=l301 lab=FIREB}
 C {devices/lab_pin.sym} 220 2630 0 1 {name=l302 lab=S3}
 C {devices/lab_pin.sym} 220 2600 0 1 {name=l303 lab=VDD}
 T {ramp for the maximum on-time,\nswitched at its source like MW1} 260 2540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2600 0 0 {name=MS3 L=1 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2600 0 0 {name=MS3 L=1 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2570 0 1 {name=l304 lab=S3}
 C {devices/lab_pin.sym} 500 2600 0 0 {name=l305 lab=IBP}
 C {devices/lab_pin.sym} 540 2630 0 1 {name=l306 lab=RAMP}

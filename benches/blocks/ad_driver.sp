@@ -1,57 +1,56 @@
-* ad_driver block bench: gate timing, VGD sag and dropper current
+* ad_driver.sp  Driver and dropper timing, VGD sag and idle current
 * ----------------------------------------------------------------------------
 * ad_driver.sp  Driver and dropper timing bench
 * ----------------------------------------------------------------------------
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @PROCESS@
-.include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.temp @TEMP@
-.param vdd=@VDD@
-.include build/netlists/ad_driver.spice
-.include build/netlists/ad_dropper.spice
-.options method=gear
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* ---------------------------------------------------------------- supplies
-vdd    vdd    0    {vdd}
-vlogic vlogic 0    {vdd}
-vdrv   vdrv   0    {vdd}
+* ----------------------------------------------------------------------------
+* supplies and bias
+* ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- IBN line
-ibn    vlogic ibn  5u
-xbn    ibn ibn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdd        vdd     0       {vdd}
+vlogic     vlogic  0       {vdd}
+vdrv       vdrv    0       {vdd}
+iibias     vdd     ibias   10u
+vhalf      half    0       {vdd/2}
+xbias      vdd 0 ibias ibn ibp                 ad_bias
 
-* ---------------------------------------------------------------- FIRE and TRIP
-* FIRE at 20 ns, TRIP at 30 ns, both released by 45 ns
-vfa    fire_a 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
-vta    trip_a 0 pwl(0 0 30n 0 30.1n {vdd} 45n {vdd} 45.1n 0)
-xbf    fire_a 0 0 vlogic vlogic fire sky130_fd_sc_hd__buf_2
-xbt    trip_a 0 0 vlogic vlogic trip sky130_fd_sc_hd__buf_2
+* ----------------------------------------------------------------------------
+* FIRE at 20 ns and TRIP at 30 ns through kit buffers, both low by 45 ns
+* ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- drain at 1.4 V
-xdrv_hi vdrv 0 vgd_hi fire trip g_hi ibn ad_driver
-xdrp_hi d_hi g_hi 0 ad_dropper
-vd_hi   d_hi 0 1.4
+vfa        fire_a  0       pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
+vta        trip_a  0       pwl(0 0 30n 0 30.1n {vdd} 45n {vdd} 45.1n 0)
+xbf        fire_a 0 0 vlogic vlogic fire       sky130_fd_sc_hd__buf_2
+xbt        trip_a 0 0 vlogic vlogic trip       sky130_fd_sc_hd__buf_2
 
-* ---------------------------------------------------------------- drain at 1.1 V
-xdrv_lo vdd 0 vgd_lo fire trip g_lo ibn ad_driver
-xdrp_lo d_lo g_lo 0 ad_dropper
-vd_lo   d_lo 0 1.1
+* ----------------------------------------------------------------------------
+* driver and dropper with the drain at 1.4 V and at 1.1 V
+* ----------------------------------------------------------------------------
+
+xdrv_hi    vdrv 0 vgd_hi fire trip g_hi ibn    ad_driver
+xdrp_hi    d_hi g_hi 0                         ad_dropper
+vd_hi      d_hi    0       1.4
+
+xdrv_lo    vdd 0 vgd_lo fire trip g_lo ibn     ad_driver
+xdrp_lo    d_lo g_lo 0                         ad_dropper
+vd_lo      d_lo    0       1.1
 
 .control
-set num_threads=1
-save v(fire) v(trip) v(g_hi) v(g_lo) v(vgd_hi) v(vgd_lo) i(vd_hi) i(vd_lo) i(vdrv)
+save v(half) v(fire) v(trip) v(g_hi) v(g_lo) v(vgd_hi) v(vgd_lo) i(vd_hi) i(vd_lo) i(vdrv)
 tran 2p 50n 0 5p
 let id_hi = -i(vd_hi)
 let id_lo = -i(vd_lo)
-let half = @VDD@/2
 
+* currents after the sag, then the edges at half current
 meas tran i_drop_1v4 avg id_hi from=27n to=29n
 meas tran i_drop_1v1 avg id_lo from=27n to=29n
 let ih = i_drop_1v4/2
 let il = i_drop_1v1/2
-meas tran t_fire when v(fire)=$&half rise=1
+meas tran t_fire when v(fire)=v(half) rise=1
 meas tran t_on_hi when id_hi=$&ih rise=1
 meas tran t_on_lo when id_lo=$&il rise=1
-meas tran t_trip when v(trip)=$&half rise=1
+meas tran t_trip when v(trip)=v(half) rise=1
 meas tran t_off_hi when id_hi=$&ih fall=1
 meas tran t_off_lo when id_lo=$&il fall=1
 meas tran vgd_idle find v(vgd_hi) at=19n

@@ -1,35 +1,52 @@
-* ad_dropper block bench: sink current against drain voltage
+* ad_dropper.sp  Dropper sink current from the driver's VGD rail
 * ----------------------------------------------------------------------------
 * ad_dropper.sp  Dropper static current bench
 * ----------------------------------------------------------------------------
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @PROCESS@
-.temp @TEMP@
-.param vdd=@VDD@
-.include build/netlists/ad_dropper.spice
 
-* ---------------------------------------------------------------- VGD from one dropper finger
-* The driver feeds its diode about 4.8 uA. The sag under gate charge is in the driver bench.
-vdd    vdd 0 {vdd}
-ivgd   vdd vgd 4.8u
-xdio   vgd vgd 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ----------------------------------------------------------------------------
+* driver held on into the dropper, IBN line from a 400-finger copy of the
+* bias cell's diode at its own current density, so that only the driver
+* and dropper mismatch
+* ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- dropper
-x1     d vgd 0 ad_dropper
-vd     d 0 1.4
+vdd        vdd     0       {vdd}
+vdrv       vdrv    0       {vdd}
+vfire      fire    0       {vdd}
+vtrip      trip    0       0
+iibn       vdd     ibn     2m
+xbn        ibn ibn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=400 m=400
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xdriver    vdrv 0 vgd fire trip g ibn          ad_driver
+xdropper   d g 0                               ad_dropper
+vd         d       0       1.25
+
+* ----------------------------------------------------------------------------
+* the same from the bias cell, whose own mismatch comes on top
+* ----------------------------------------------------------------------------
+
+iibias     vdd     ibias   10u
+xbias      vdd 0 ibias ibn_chain ibp           ad_bias
+xdrv_chain vdd 0 vgd_chain fire trip g_chain ibn_chain ad_driver
+xdrp_chain d_chain g_chain 0                   ad_dropper
+vd_chain   d_chain 0       1.25
 
 .control
-set num_threads=1
-dc vd 1.1 1.4 0.15
+dc vd 1.1 1.4 0.15 vd_chain 1.25 1.25 1
 let id = -i(vd)*1e3
-let i_1v1 = id[0]
-let i_1v25 = id[1]
-let i_1v4 = id[2]
-let vgd_v = v(vgd)[0]
-let rout_kohm = 0.3/(id[2] - id[0])
+let i_drop_chain_ma = -i(vd_chain)[1]*1e3
+let i_drop_1v1_ma  = id[0]
+let i_drop_ma      = id[1]
+let i_drop_1v4_ma  = id[2]
+let vgd_v          = v(vgd)[1]
+let rout_kohm      = 0.3/(id[2] - id[0])
 echo "vgd_v = $&vgd_v"
-echo "i_drop_1v1_ma = $&i_1v1"
-echo "i_drop_1v25_ma = $&i_1v25"
-echo "i_drop_1v4_ma = $&i_1v4"
+echo "i_drop_1v1_ma = $&i_drop_1v1_ma"
+echo "i_drop_ma = $&i_drop_ma"
+echo "i_drop_chain_ma = $&i_drop_chain_ma"
+echo "i_drop_1v4_ma = $&i_drop_1v4_ma"
 echo "rout_kohm = $&rout_kohm"
+let i_rail_ua = -i(vdrv)[1]*1e6
+echo "i_rail_ua = $&i_rail_ua"
 .endc
 .end
