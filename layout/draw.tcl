@@ -459,23 +459,23 @@ proc draw_ad_driver {} {
     file delete -force ad_driver.mag
     load ad_driver
     set devices {
-        {nfet    0.5  0.15 1 tripb TRIP  VSS VSS}
-        {nfet    3    0.15 1 onb   FIRE  mid VSS}
-        {nfet    3    0.15 1 mid   tripb VSS VSS}
-        {nfet    3    0.15 1 on    onb   VSS VSS}
-        {nfetlvt 12   0.15 4 G     on    VGD VSS}
-        {nfet    4    0.15 2 G     onb   VSS VSS}
-        {nfet    2    2    1 pref  IBN   VSS VSS}
-        {nfet    0.42 0.25 1 VGD   VGD   VSS VSS}
-        {pfet    1    0.15 1 tripb TRIP  VDD VDD}
-        {pfet    3    0.15 1 onb   FIRE  VDD VDD}
-        {pfet    3    0.15 1 onb   tripb VDD VDD}
-        {pfet    6    0.15 2 on    onb   VDD VDD}
-        {pfetlvt 16   0.35 4 VGD   onb   G   VDD}
-        {pfet    4    1    2 pref  pref  VDD VDD}
-        {pfet    6    1    3 VGD   pref  VDD VDD}
+        {nfet    0.5  0.15 1 tripb TRIP  VSS  VSS}
+        {nfet    5    0.15 1 onb   FIRE  nand VSS}
+        {nfet    5    0.15 1 nand  tripb VSS  VSS}
+        {nfet    4    0.15 1 on    onb   VSS  VSS}
+        {nfetlvt 20   0.15 4 G     on    VGD  VSS}
+        {nfet    4    0.15 1 G     onb   VSS  VSS}
+        {nfet    4    0.15 1 G     TRIP  VSS  VSS}
+        {nfet    4.2  14   1 pb    IBN   VSS  VSS}
+        {pfet    1    0.15 1 tripb TRIP  VDD  VDD}
+        {pfet    3    0.15 1 onb   FIRE  VDD  VDD}
+        {pfet    3    0.15 1 onb   tripb VDD  VDD}
+        {pfet    10   0.15 2 on    onb   VDD  VDD}
+        {pfetlvt 24   0.35 4 VGD   onb   G    VDD}
+        {pfet    2    8    1 pb    pb    VDD  VDD}
+        {pfet    6    8    3 VGD   pb    VDD  VDD}
     }
-    set tracks {VDD TRIP FIRE tripb mid onb on G VGD pref IBN VSS}
+    set tracks {VDD TRIP FIRE tripb nand onb on G VGD pb IBN VSS}
     set caps {{row VGD VSS 30 30 10 2}}
     lassign [row_cell $devices $tracks $caps] track_y xmax ytop
     foreach net {VDD VSS VGD FIRE TRIP G IBN} {

@@ -25,7 +25,7 @@ xcmp       VDD VSS vmid VDDINT mid ibn fire_int       ad_cmp_mid
 xreplica   VDD VSS fire_int rep ibn                   ad_replica
 xtimer     VDD VSS fire_int rep mid trip_int ibn ibp  ad_timer
 xdriver    VDD VSS vgd fire_int trip_int gdrop ibn    ad_driver
-xdropper   VDDINT gdrop VSS                           ad_dropper
+xdropper   VDDINT gdrop VSS vgd                       ad_dropper
 
 * trip out through a kit buffer
 xbuf_trip  trip_int VSS VSS VDD VDD TRIP              sky130_fd_sc_hd__buf_2

@@ -94,7 +94,7 @@ T {TRIP pulls G down
 without the logic delay} 1240 -160 0 0 0.2 0.2 {}
 T {VGD rail
 ----------------------------------------} -20 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN8 L=14 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN8 L=14 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 130 20 230 {}
@@ -118,103 +118,13 @@ a 0.5% mirror error} -60 320 0 0 0.2 0.2 {}
 T {PMOS 2/8 units, 1:3,
 strong inversion
 for low mismatch} 120 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 100 360 100 {}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MU2 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 180 360 180 {}
-C {devices/lab_pin.sym} 420 180 0 1 {name=l21 lab=VSS}
-N 420 130 420 150 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MU3 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 260 360 260 {}
-C {devices/lab_pin.sym} 420 260 0 1 {name=l22 lab=VSS}
-N 420 210 420 230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MU4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 340 360 340 {}
-C {devices/lab_pin.sym} 420 340 0 1 {name=l23 lab=VSS}
-N 420 290 420 310 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MU5 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 420 360 420 {}
-C {devices/lab_pin.sym} 420 420 0 1 {name=l24 lab=VSS}
-N 420 370 420 390 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MU6 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 500 360 500 {}
-C {devices/lab_pin.sym} 420 500 0 1 {name=l25 lab=VSS}
-N 420 450 420 470 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MU7 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 580 360 580 {}
-C {devices/lab_pin.sym} 420 580 0 1 {name=l26 lab=VSS}
-N 420 530 420 550 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=MU8 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 660 360 660 {}
-C {devices/lab_pin.sym} 420 660 0 1 {name=l27 lab=VSS}
-N 420 610 420 630 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MU9 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 100 600 100 {}
-C {devices/lab_pin.sym} 660 100 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 180 0 0 {name=MU10 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 180 600 180 {}
-C {devices/lab_pin.sym} 660 180 0 1 {name=l29 lab=VSS}
-N 660 130 660 150 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MU11 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 260 600 260 {}
-C {devices/lab_pin.sym} 660 260 0 1 {name=l30 lab=VSS}
-N 660 210 660 230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MU12 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 340 600 340 {}
-C {devices/lab_pin.sym} 660 340 0 1 {name=l31 lab=VSS}
-N 660 290 660 310 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 420 0 0 {name=MU13 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 420 600 420 {}
-C {devices/lab_pin.sym} 660 420 0 1 {name=l32 lab=VSS}
-N 660 370 660 390 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MU14 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 500 600 500 {}
-C {devices/lab_pin.sym} 660 500 0 1 {name=l33 lab=VSS}
-N 660 450 660 470 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 580 0 0 {name=MU15 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 580 600 580 {}
-C {devices/lab_pin.sym} 660 580 0 1 {name=l34 lab=VSS}
-N 660 530 660 550 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MU16 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 660 600 660 {}
-C {devices/lab_pin.sym} 660 660 0 1 {name=l35 lab=VSS}
-N 660 610 660 630 {}
-N 360 40 360 660 {}
-N 600 40 600 660 {}
-N 420 70 420 40 {}
-N 360 40 600 40 {}
-N 420 690 420 720 {}
-N 420 720 700 720 {}
-N 700 720 700 20 {}
-N 700 20 660 20 {}
-N 660 20 660 70 {}
-C {devices/lab_pin.sym} 660 690 0 1 {name=l36 lab=VSS}
-N 180 130 360 130 {}
-T {16 in series of 16 in parallel, units of the
-dropper finger, about 3.6 uA, sigma(Vt) 1.4 mV} 400 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 N 860 90 860 40 {}
-N 860 40 600 40 {}
+N 860 40 300 40 {}
+N 180 130 300 130 {}
+N 300 130 300 40 {}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
 T {18 pF, gate charge sags
 VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
-T {Wire loads
---------------------} 1000 -20 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1020 120 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 90 0 1 {name=l38 lab=onb}
-C {devices/lab_pin.sym} 1020 150 0 1 {name=l39 lab=VSS}
-C {devices/capa.sym} 1120 120 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l40 lab=on}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l41 lab=VSS}
-C {devices/capa.sym} 1220 120 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 90 0 1 {name=l42 lab=G}
-C {devices/lab_pin.sym} 1220 150 0 1 {name=l43 lab=VSS}
-C {devices/capa.sym} 1320 120 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 90 0 1 {name=l44 lab=pb}
-C {devices/lab_pin.sym} 1320 150 0 1 {name=l45 lab=VSS}
-C {devices/capa.sym} 1420 120 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1420 90 0 1 {name=l46 lab=VGD}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=G}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=VGD}

@@ -29,11 +29,11 @@ xbt        trip_a 0 0 vlogic vlogic trip       sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 
 xdrv_hi    vdrv 0 vgd_hi fire trip g_hi ibn    ad_driver
-xdrp_hi    d_hi g_hi 0                         ad_dropper
+xdrp_hi    d_hi g_hi 0 vgd_hi                  ad_dropper
 vd_hi      d_hi    0       1.4
 
 xdrv_lo    vdd 0 vgd_lo fire trip g_lo ibn     ad_driver
-xdrp_lo    d_lo g_lo 0                         ad_dropper
+xdrp_lo    d_lo g_lo 0 vgd_lo                  ad_dropper
 vd_lo      d_lo    0       1.1
 
 .control

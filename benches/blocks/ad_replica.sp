@@ -33,7 +33,7 @@ xrn        repb rep 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 * ----------------------------------------------------------------------------
 
 xdrv       vdd 0 vgd fire trip g ibn           ad_driver
-xdrp       d g 0                               ad_dropper
+xdrp       d g 0 vgd                           ad_dropper
 vd         d       0       1.25
 
 * ----------------------------------------------------------------------------
