@@ -16,9 +16,10 @@ xbuf_fire  FIRE   VSS VSS VDD VDD fire_int sky130_fd_sc_hd__buf_2
 xbias      VDD VSS IBIAS ibn ibp                      ad_bias
 xladder    VDD VSS VREF sel_int vset vmid             ad_ladder
 
-* regulator
-xota       VDD VSS FB vset g drv fire_int trip_int ibn iadapt ad_ota
-xpass      VDD VSS g drv VDDINT iadapt fire_int trip_int ad_pass
+* regulator, each follower closed on its own output here
+xota       VDD VSS FB vset g drv fire_int trip_int ibn iadapt hop
++          hout hout rout rout ad_ota
+xpass      VDD VSS g drv VDDINT iadapt hop trip_int ad_pass
 
 * quick dropper and its timer
 xcmp       VDD VSS vmid VDDINT mid ibn fire_int       ad_cmp_mid

@@ -1,37 +1,66 @@
-* ad_pass block bench: pass device drop at full load
+* ad_pass.sp  Held pass current against the load at 1.1 V
 * ----------------------------------------------------------------------------
-* ad_pass.sp  Pass device drop bench
+
+* The regulator settles at 1.4 V on a resistive load. FIRE then starts the
+* hold, and VDDINT is pulled to 1.1 V by a testbench source standing in for
+* the dropper, so the held current is read at exactly 1.1 V just before TRIP.
+.param iload=10u fire_t=40n trip_t=48n
+
 * ----------------------------------------------------------------------------
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @PROCESS@
-.temp @TEMP@
-.param vdd=@VDD@
-.include build/netlists/ad_pass.spice
+* supplies, bias and reference
+* ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- supplies and gate drive
-* DRV is driven as the amplifier would, G follows it through the loop joint.
-vdd    vdd    0     {vdd}
-vdrv   drv0   0     0.25
-rdrv   drv0   drv   1k
-vlow   low    0     0
-rfire  low    fire  1k
-rtrip  low    trip  1k
+vvdd       vdd_src   0         {vdd}
+rvdd       vdd_src   vdd       0.2
+iibias     vdd       ibias     10u
+vvref      vref_src  0         1.4
+rvref      vref_src  vref      100
+xbias      vdd 0 ibias ibn ibp                    ad_bias
+xladder    vdd 0 vref fire vset vmid              ad_ladder
 
-* ---------------------------------------------------------------- pass device and loads
-xdut   vdd 0 g drv vout iad fire trip ad_pass
-iload  vout   0     5m
-cload  vout   0     30p
-xadapt iad iad 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ----------------------------------------------------------------------------
+* phase lines, 100 ps edges
+* ----------------------------------------------------------------------------
+
+vfire      fire_src  0         pwl(0 0 {fire_t} 0 {fire_t + 0.1n} {vdd})
+rfire      fire_src  fire      100
+vtrip      trip_src  0         pwl(0 0 {trip_t} 0 {trip_t + 0.1n} {vdd})
+rtrip      trip_src  trip      100
+
+* ----------------------------------------------------------------------------
+* regulator and load
+* ----------------------------------------------------------------------------
+
+xota       vdd 0 vddint vset g drv fire trip ibn iadapt hop hout hout rout rout ad_ota
+xpass      vdd 0 g drv vddint iadapt hop trip ad_pass
+cload      vddint    0         30p
+rload      vddint    0         {1.4/iload}
+
+* dropper stand-in, connected by FIRE
+sforce     vddint    force_pin fire 0 force_switch
+vforce     force_pin 0         pwl(0 1.4 {fire_t} 1.4 {fire_t + 5n} 1.1)
+.model force_switch sw(vt={vdd/2} vh=0 ron=1 roff=1e12)
 
 .control
-set num_threads=1
-op
-let drop_mv     = (v(vdd) - v(vout))*1e3
-let ipass_ma    = (@m.xdut.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xma.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
-let iadapt_ua   = @m.xdut.xmad.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-let v_g         = v(g)
-echo "drop_mv = $&drop_mv"
-echo "ipass_ma = $&ipass_ma"
-echo "iadapt_ua = $&iadapt_ua"
-echo "g_v = $&v_g"
+foreach load 10u 100u 1m 5m
+  alterparam iload = $load
+  reset
+  save v(vddint) @m.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
+  tran 0.05n 50n
+
+  * pass current before the request and just before TRIP
+  let i_pass = @m.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran i_pre find i_pass at=39n
+  meas tran v_pre find v(vddint) at=39n
+  meas tran i_held find i_pass at=47.5n
+  meas tran v_held find v(vddint) at=47.5n
+
+  * the load, minimum load included, needs i_pre*v_held/v_pre at v_held
+  let i_need = i_pre*v_held/v_pre
+  let err_ua = (i_held - i_need)*1e6
+  let err_pct = 100*(i_held - i_need)/i_need
+  echo "held_err_ua_$load = $&err_ua"
+  echo "held_err_pct_$load = $&err_pct"
+end
 .endc
 .end

@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# test_hold_loops.py  Known-answer tests of the follower margins
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from test_measures import run_case, two_pole_margin
+
+
+@pytest.mark.parametrize("hold_pole, restore_pole", [("2e6", "0.5e6"), ("0.5e6", "2e6")])
+def test_margins_and_worst(tmp_path, hold_pole, restore_pole):
+    _, hold_margin = two_pole_margin(float(hold_pole))
+    _, restore_margin = two_pole_margin(float(restore_pole))
+    got = run_case(tmp_path, "measure_hold_loops.sp", F2H=hold_pole, F2R=restore_pole, GAINR="1000")
+    assert got["pm_hold_deg"] == pytest.approx(hold_margin, abs=0.3)
+    assert got["pm_hold_restore_deg"] == pytest.approx(hold_margin, abs=0.3)
+    assert got["pm_restore_deg"] == pytest.approx(restore_margin, abs=0.3)
+    assert got["pm_min_deg"] == pytest.approx(min(hold_margin, restore_margin), abs=0.3)
+
+
+def test_crossing_frequency(tmp_path):
+    crossing, _ = two_pole_margin(2e6)
+    got = run_case(tmp_path, "measure_hold_loops.sp", F2H="2e6", F2R="2e6", GAINR="1000")
+    assert got["f_hold_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert got["f_restore_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+
+
+def test_offsets(tmp_path):
+    got = run_case(tmp_path, "measure_hold_loops.sp", F2H="2e6", F2R="2e6", GAINR="1000")
+    assert got["hold_offset_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert got["restore_offset_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_loop_without_gain_fails(tmp_path):
+    got = run_case(tmp_path, "measure_hold_loops.sp", F2H="2e6", F2R="2e6", GAINR="0.5")
+    assert got["pm_restore_deg"] == 0
+    assert got["pm_min_deg"] == 0
