@@ -209,8 +209,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 740 1080 0 0 {name=MSAN L=0.15 W=2 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8.sym} 960 1080 0 0 {name=MSAP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 1080 0 0 {name=MPA L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {pull-up of GA in the hop} 1225 1120 1 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1080 0 0 {name=MGF L=0.35 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {GA one Vsg above G in the hop} 1445 1120 1 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1080 0 0 {name=MGF L=0.35 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {32/0.35, GA one Vsg above G in the hop} 1445 1120 1 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 1080 0 0 {name=MAD L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {1:84 copy for the adaptive tail} 1665 1120 1 0 0.18 0.18 {}
 T {Loop joint and Miller network
