@@ -35,3 +35,25 @@ def test_loop_without_gain_fails(tmp_path):
     got = run_case(tmp_path, "measure_hold_loops.sp", F2H="2e6", F2R="2e6", GAINR="0.5")
     assert got["pm_restore_deg"] == 0
     assert got["pm_min_deg"] == 0
+
+
+# ----------------------------------------------------------------------------
+# held current
+# ----------------------------------------------------------------------------
+
+AUX = "xma        d g vss vss sky130_fd_pr__pfet_01v8_lvt"
+
+
+@pytest.mark.parametrize("ratio", ["0.8", "0.75"])
+def test_held_current_error(tmp_path, ratio):
+    need = 1.1 / 1.4
+    got = run_case(tmp_path, "measure_hold_sweep.sp", K=ratio, AUX=AUX)
+    for load in ("10u", "100u", "1m", "5m"):
+        current = float(load.replace("u", "e-6").replace("m", "e-3"))
+        assert got[f"held_err_pct_{load}"] == pytest.approx(100 * (float(ratio) - need) / need, abs=0.01)
+        assert got[f"held_err_ua_{load}"] == pytest.approx((float(ratio) - need) * current * 1e6, rel=1e-3)
+
+
+def test_held_current_without_auxiliary_part_gives_no_figure(tmp_path):
+    got = run_case(tmp_path, "measure_hold_sweep.sp", K="0.8", AUX="")
+    assert not any(name.startswith("held_err") for name in got)

@@ -41,26 +41,5 @@ sforce     vddint    force_pin fire 0 force_switch
 vforce     force_pin 0         pwl(0 1.4 {fire_t} 1.4 {fire_t + 5n} 1.1)
 .model force_switch sw(vt={vdd/2} vh=0 ron=1 roff=1e12)
 
-.control
-foreach load 10u 100u 1m 5m
-  alterparam iload = $load
-  reset
-  save v(vddint) @m.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
-  tran 0.05n 50n
-
-  * pass current before the request and just before TRIP
-  let i_pass = @m.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
-  meas tran i_pre find i_pass at=39n
-  meas tran v_pre find v(vddint) at=39n
-  meas tran i_held find i_pass at=47.5n
-  meas tran v_held find v(vddint) at=47.5n
-
-  * the load, minimum load included, needs i_pre*v_held/v_pre at v_held
-  let i_need = i_pre*v_held/v_pre
-  let err_ua = (i_held - i_need)*1e6
-  let err_pct = 100*(i_held - i_need)/i_need
-  echo "held_err_ua_$load = $&err_ua"
-  echo "held_err_pct_$load = $&err_pct"
-end
-.endc
+.include $ROOT/benches/measure/hold_sweep.ctl
 .end
