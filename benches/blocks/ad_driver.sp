@@ -11,16 +11,18 @@
 vdd        vdd     0       {vdd}
 vlogic     vlogic  0       {vdd}
 vdrv       vdrv    0       {vdd}
-iibias     vdd     ibias   10u
 vhalf      half    0       {vdd/2}
-xbias      vdd 0 ibias ibn ibp                 ad_bias
+
+* IBN line as the bias cell makes it: 5 uA into a 2/1 diode
+iibn       vdd     ibn     5u
+xbn        ibn ibn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* FIRE at 20 ns and TRIP at 30 ns through kit buffers, both low by 45 ns
+* FIRE at 6 ns and TRIP at 14 ns through kit buffers, both low by 19 ns
 * ----------------------------------------------------------------------------
 
-vfa        fire_a  0       pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
-vta        trip_a  0       pwl(0 0 30n 0 30.1n {vdd} 45n {vdd} 45.1n 0)
+vfa        fire_a  0       pwl(0 0 6n 0 6.1n {vdd} 18n {vdd} 18.1n 0)
+vta        trip_a  0       pwl(0 0 14n 0 14.1n {vdd} 19n {vdd} 19.1n 0)
 xbf        fire_a 0 0 vlogic vlogic fire       sky130_fd_sc_hd__buf_2
 xbt        trip_a 0 0 vlogic vlogic trip       sky130_fd_sc_hd__buf_2
 
@@ -38,13 +40,13 @@ vd_lo      d_lo    0       1.1
 
 .control
 save v(half) v(fire) v(trip) v(g_hi) v(g_lo) v(vgd_hi) v(vgd_lo) i(vd_hi) i(vd_lo) i(vdrv)
-tran 2p 50n 0 5p
+tran 2p 20n 0 5p
 let id_hi = -i(vd_hi)
 let id_lo = -i(vd_lo)
 
 * currents after the sag, then the edges at half current
-meas tran i_drop_1v4 avg id_hi from=27n to=29n
-meas tran i_drop_1v1 avg id_lo from=27n to=29n
+meas tran i_drop_1v4 avg id_hi from=12n to=13.5n
+meas tran i_drop_1v1 avg id_lo from=12n to=13.5n
 let ih = i_drop_1v4/2
 let il = i_drop_1v1/2
 meas tran t_fire when v(fire)=v(half) rise=1
@@ -53,9 +55,9 @@ meas tran t_on_lo when id_lo=$&il rise=1
 meas tran t_trip when v(trip)=v(half) rise=1
 meas tran t_off_hi when id_hi=$&ih fall=1
 meas tran t_off_lo when id_lo=$&il fall=1
-meas tran vgd_idle find v(vgd_hi) at=19n
-meas tran vgd_low min v(vgd_hi) from=20n to=29n
-meas tran i_idle avg i(vdrv) from=5n to=19n
+meas tran vgd_idle find v(vgd_hi) at=5.5n
+meas tran vgd_low min v(vgd_hi) from=6n to=13.5n
+meas tran i_idle avg i(vdrv) from=1n to=5.5n
 
 let tau_on_1v4_ns  = (t_on_hi - t_fire)*1e9
 let tau_on_1v1_ns  = (t_on_lo - t_fire)*1e9
