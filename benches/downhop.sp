@@ -17,11 +17,11 @@ vhalf      half      0   {vdd/2}
 xh vddint req req_lo rst_n sel_lo fire trip ready reject err harness cload={cload} rload={1.4/iload}
 
 .control
-save v(vddint) v(fire) v(trip) v(half) v(xh.xdut.xcore.trip_int) v(xh.xdut.xcore.mid)
-save v(xh.xdut.xcore.rep) v(xh.xdut.xcore.vmid)
-save @m.xh.xdut.xcore.xdropper.xm1.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xcore.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xh.xdut.xcore.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vddint) v(fire) v(trip) v(half) v(xh.xdut.trip_int) v(xh.xdut.mid)
+save v(xh.xdut.rep) v(xh.xdut.vmid)
+save i(v.xh.vdrop)
+save @m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xh.xdut.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2n 470n
 .endc
 .include $ROOT/benches/measure/downhop.ctl

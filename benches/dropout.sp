@@ -13,7 +13,7 @@ rreqlo     reqlo_src req_lo  50
 xh vddint req req_lo rst_n sel_lo fire trip ready reject err harness cload={cload} rload={1.4/iload}
 
 .control
-save v(vddint) v(xh.xdut.xcore.g)
+save v(vddint) v(xh.xdut.g)
 tran 100p 300n
 .endc
 .include $ROOT/benches/measure/dropout.ctl

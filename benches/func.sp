@@ -38,7 +38,7 @@ rheavy     heavy_load 0  {1.4/(5m - 10u)}
 .model load_switch sw(vt={vdd/2} vh=0 ron=0.1 roff=1e12)
 
 .control
-save v(vddint) v(half) v(sel_lo) v(fire) v(trip) v(ready) v(reject) v(err) v(xh.xdut.xcore.rep)
+save v(vddint) v(half) v(sel_lo) v(fire) v(trip) v(ready) v(reject) v(err) v(xh.xdut.rep)
 tran 0.2n 1780n
 wrdata func.txt v(vddint) v(fire) v(trip) v(ready)
 .endc

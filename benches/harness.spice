@@ -28,7 +28,10 @@ rclk       clk_src   clk     50
 
 * sequencer and macro
 xseq       vdd 0 clk RST_N REQ REQ_LO TRIP SEL_LO FIRE READY REJECT ERR ad_seq_io
-xdut       vdd 0 vref ibias VDDINT SEL_LO FIRE TRIP autodrop
+* The dropper's drain reaches VDDINT through a 0 V probe, because its drawn
+* fingers carry no device names that a current probe could use.
+xdut       vdd 0 vref ibias VDDINT VDDINT drop SEL_LO FIRE TRIP autodrop_core
+vdrop      VDDINT    drop    0
 
 * stopped logic block
 cload      VDDINT    0       {cload}

@@ -15,7 +15,7 @@ iibias     vdd       ibias   10u
 vsel       sel_lo    0       {level < 1.25 ? vdd : 0}
 vfire      fire      0       0
 
-xcore vdd 0 vref ibias vddint fb sel_lo fire trip autodrop_core
+xcore vdd 0 vref ibias vddint fb vddint sel_lo fire trip autodrop_core
 cload      vddint    0       {cload}
 rload      vddint    0       {1.4/iload}
 

@@ -6,7 +6,7 @@
 * core with the regulator feedback brought out (FB), for the loop testbench
 * ----------------------------------------------------------------------------
 
-.subckt autodrop_core VDD VSS VREF IBIAS VDDINT FB SEL_LO FIRE TRIP
+.subckt autodrop_core VDD VSS VREF IBIAS VDDINT FB DROP SEL_LO FIRE TRIP
 
 * logic inputs through kit buffers
 xbuf_sel   SEL_LO VSS VSS VDD VDD sel_int  sky130_fd_sc_hd__buf_2
@@ -26,7 +26,7 @@ xcmp       VDD VSS vmid VDDINT mid ibn fire_int       ad_cmp_mid
 xreplica   VDD VSS fire_int rep ibn                   ad_replica
 xtimer     VDD VSS fire_int rep mid trip_int ibn ibp  ad_timer
 xdriver    VDD VSS vgd fire_int trip_int gdrop ibn    ad_driver
-xdropper   VDDINT gdrop VSS vgd                       ad_dropper
+xdropper   DROP   gdrop VSS vgd                       ad_dropper
 
 * trip out through a kit buffer
 xbuf_trip  trip_int VSS VSS VDD VDD TRIP              sky130_fd_sc_hd__buf_2
@@ -46,5 +46,5 @@ cw_g       g      VSS 20f
 * ----------------------------------------------------------------------------
 
 .subckt autodrop VDD VSS VREF IBIAS VDDINT SEL_LO FIRE TRIP
-xcore VDD VSS VREF IBIAS VDDINT VDDINT SEL_LO FIRE TRIP autodrop_core
+xcore VDD VSS VREF IBIAS VDDINT VDDINT VDDINT SEL_LO FIRE TRIP autodrop_core
 .ends autodrop

@@ -9,11 +9,11 @@ let t_end = t_req + 100e-9
 let after = time gt t_req
 let below = (v(vddint) lt 1.115) * after
 let t_115 = min(vecmin(time + (1 - below)), t_end)
-let mid_high = (v(xh.xdut.xcore.mid) gt v(half)) * after
+let mid_high = (v(xh.xdut.mid) gt v(half)) * after
 let t_mid = min(vecmin(time + (1 - mid_high)), t_end)
-let rep_high = (v(xh.xdut.xcore.rep) gt v(half)) * after
+let rep_high = (v(xh.xdut.rep) gt v(half)) * after
 let t_rep = min(vecmin(time + (1 - rep_high)), t_end)
-let trip_high = (v(xh.xdut.xcore.trip_int) gt v(half)) * after
+let trip_high = (v(xh.xdut.trip_int) gt v(half)) * after
 let t_trip = min(vecmin(time + (1 - trip_high)), t_end)
 let t50 = t_req + 50e-9
 let t_rel20 = t_trip + 20e-9
@@ -21,10 +21,10 @@ meas tran v50 find v(vddint) at=$&t50
 meas tran vmin min v(vddint) from=$&t_req to=$&t_end
 meas tran v_rel find v(vddint) at=$&t_trip
 meas tran v_rel20 find v(vddint) at=$&t_rel20
-meas tran vmid_x find v(xh.xdut.xcore.vmid) at=$&t_mid
+meas tran vmid_x find v(xh.xdut.vmid) at=$&t_mid
 
 * landing: dropper current down to 5% of its value at the trip
-let i_drop = @m.xh.xdut.xcore.xdropper.xm1.msky130_fd_pr__nfet_01v8[id]
+let i_drop = i(v.xh.vdrop)
 meas tran i_trip find i_drop at=$&t_trip
 let i_5 = 0.05 * i_trip
 let faded = (i_drop lt i_5) * (time gt t_trip)
@@ -32,7 +32,7 @@ let t_land = min(vecmin(time + (1 - faded)), t_end)
 meas tran v_land find v(vddint) at=$&t_land
 
 * pass current before the request and at the release
-let i_pass = (@m.xh.xdut.xcore.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xh.xdut.xcore.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_pass = (@m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xh.xdut.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id])
 let t_pre = t_req - 5e-9
 meas tran i_pre find i_pass at=$&t_pre
 meas tran i_rel find i_pass at=$&t_trip

@@ -28,7 +28,7 @@ meas tran v_up300 find v(vddint) at=$&t_up300
 * ---------------------------------------------------------------------------
 meas tran t_low when v(fire)=v(half) rise=2
 meas tran t_low_trip when v(trip)=v(half) rise=2
-meas tran t_low_rep when v(xh.xdut.xcore.rep)=v(half) rise=2
+meas tran t_low_rep when v(xh.xdut.rep)=v(half) rise=2
 meas tran v_low_request find v(vddint) at=$&t_low
 
 * ---------------------------------------------------------------------------

@@ -12,9 +12,6 @@ vmid       mid       0   pwl(0 0 106n 0 106.1n 1.8)
 vrep       rep       0   pwl(0 0 103n 0 103.1n 1.8)
 vtrip      trip_int  0   pwl(0 0 110n 0 110.1n 1.8)
 vvmid      vmid      0   1.249
-xdropper   drain gate 0  dropper
-vdrain     drain     0   1.5
-vgate      gate      0   pwl(0 1.5 111n 1.5 121n 0)
 xpass      0 gate_main pass_fake
 .ends
 
@@ -31,12 +28,12 @@ xmm        d gate_main vss vss sky130_fd_pr__pfet_01v8_lvt
 xma        d gate_aux  vss vss sky130_fd_pr__pfet_01v8_lvt
 .ends
 
-.subckt fake_macro
-xcore fake_core
-.ends
-
 .subckt fake_harness
-xdut fake_macro
+xdut fake_core
+vdrain     drain     0   1.5
+vdrop      drain     dd  0
+vgate      gate      0   pwl(0 1.5 111n 1.5 121n 0)
+xdropper   dd gate 0     dropper
 .ends
 
 vfire      fire      0   pwl(0 0 @FIRE_AT@ 0 @FIRE_END@ 1.8)
@@ -45,9 +42,9 @@ vvddint    vddint    0   pwl(0 1.4 101n 1.4 111n @VMIN1@ 121n 1.10 160n 1.12 170
 xh fake_harness
 
 .control
-save all @m.xh.xdut.xcore.xdropper.xm1.msky130_fd_pr__nfet_01v8[id]
-save @m.xh.xdut.xcore.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xh.xdut.xcore.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
+save all i(v.xh.vdrop)
+save @m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xh.xdut.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.01n 260n
 .endc
 .include @ROOT@/benches/measure/downhop.ctl

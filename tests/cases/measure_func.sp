@@ -9,11 +9,8 @@ vrep       rep       0   pwl(0 0 357n 0 357.1n 1.8 385.5n 1.8 385.6n 0
 +                            907.5n 0 907.6n 1.8 935.5n 1.8 935.6n 0
 +                            1457n 0 1457.1n 1.8 1485.5n 1.8 1485.6n 0)
 .ends
-.subckt fake_macro
-xcore fake_core
-.ends
 .subckt fake_harness
-xdut fake_macro
+xdut fake_core
 .ends
 xh fake_harness
 

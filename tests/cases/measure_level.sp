@@ -6,11 +6,8 @@
 .subckt fake_core
 vg         g         0   0.75
 .ends
-.subckt fake_macro
-xcore fake_core
-.ends
 .subckt fake_harness
-xdut fake_macro
+xdut fake_core
 .ends
 xh fake_harness
 vvddint    vddint    0   pwl(0 0 1000n 1.38 3600n 1.38 3600.1n 1.37 3700n 1.37 3700.1n 1.39
