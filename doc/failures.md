@@ -123,3 +123,140 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
 - Cause: in an ngspice control section, ``>`` and ``<`` redirect output to a file, so
   ``let e = a > b`` wrote a file and left e equal to a.
 - Fix: the comparisons use ``gt`` and ``lt``.
+
+## 16. Midpoint comparator offset of tens of millivolts
+
+- Symptom: sigma of the input offset 36 mV and mean -23 mV over 20 seeds at tt (block
+  testbench ``cmp_block``); the landing at 50 ns spread 2 to 162 mV over the locked samples.
+- Cause: a 4/0.15 um pair, 1.5/0.15 um loads and a 0.6/0.15 um NMOS mirror, whose threshold
+  spread the kit multiplies by up to three at such small sizes.
+- Fix: pair 40/0.3 um, low-threshold PMOS loads and mirrors 8/0.6 um, NMOS mirror 3/0.7 um.
+  Sigma is 2.87 mV at tt and 3.22 mV at ss_cold (``cmp_block``, 20 samples), against 3 mV.
+
+## 17. Comparator pair pushed into triode by its loads
+
+- Symptom: D1 at 0.71 V and the pair in triode at tt (prototype runs of the comparator deck).
+- Cause: regular-threshold PMOS loads need 1.37 V of Vsg at 20 uA, 1.45 V at ss_cold.
+- Fix: low-threshold PMOS loads.
+
+## 18. Comparator stages that matched well but were slow
+
+- Symptom: a three-stage comparator with a low-threshold preamplifier reached sigma 2.3 mV
+  and a systematic offset of -0.75 mV, but t_dm 0.91 to 0.98 ns at tt; a ratio-matched second
+  stage gave 0.2 to 0.7 mV of systematic offset but a spread over slopes of 157 to 178 ps
+  (prototype runs of the comparator deck at four corners).
+- Cause: the first stage lags its load gates by 0.23 to 0.4 ns, and without the leading
+  offset of the first cut the output slews from the rail as one over the square root of slope.
+- Fix: the first cut's topology was kept with larger devices. t_dm is 0.44 to 0.53 ns and the
+  spread 16 to 46 ps, both beyond their limits and listed.
+
+## 19. Reference stack 40% strong
+
+- Symptom: a stack of 16 in series of 16 dropper units at 5 uA set VGD 34 mV above one unit,
+  giving 2.15 mA of dropper current instead of 1.54 mA (prototype deck, tt).
+- Cause: the stacked units see almost no drain-induced barrier lowering, and body effect
+  raises their threshold.
+- Fix: the stack runs at about 3.6 uA.
+
+## 20. Dropper current spread over corners
+
+- Symptom: 1.28 to 1.67 mA over the four corners (``dropper_block``).
+- Cause: drain-induced barrier lowering at ff_cold, and an IBN copy whose ratio moved with the
+  corner when it was short or narrow.
+- Fix: dropper units of 0.42/0.35 um and a 4.2/14 um IBN copy. The current is 1.29 to 1.37 mA
+  at 1.1 V after the VGD sag at every corner (``driver_block``).
+
+## 21. Dropper current spread from the bias cell
+
+- Symptom: sigma/mean of the dropper current 5.9% at tt from IBIAS through the bias cell,
+  against 1.8% on a fixed IBN line (``dropper_block``, 20 samples).
+- Cause: the 2/1 and 4/1 um mirrors of ad_bias. Scaling them to 6/3 and 12/3 um brought the
+  spread to 3.2% but moved every block's bias by up to 35%, because the other blocks mirror
+  those diodes with 1 um devices (the dropper current fell from 1.42 to 0.94 mA and ``iq``
+  from 151 to 124 uA).
+- Fix: not made. The row ``dropper_spread`` stays listed.
+
+## 22. Timer tripped before C2 crossed C1
+
+- Symptom: t_dt at a 1 ns window of -0.52 ns at ss_cold, and a release at 1.157 V in the
+  whole circuit (``timer_block``, ``downhop`` at ss_cold, 15 pF).
+- Cause: tail-kick pedestals on C1 and C2 and an 18 mV step of C1 at MID, with too little
+  comparator margin.
+- Fix: a 2.6/2 pull-up mirror in the comparator, which keeps t_dt flat over windows.
+
+## 23. Replica tracked the wrong way over corners
+
+- Symptom: the bias-timed discharge of the replica took 1.56 ns at ss_hot against 1.61 ns at
+  tt, while the delays it stands for grow by 32% at ss (``replica_block``).
+- Fix: a loaded inverter behind the discharge, which follows the logic corners.
+
+## 24. Early loop closure at a fixed 3.3 ns
+
+- Symptom: light-load error 76 mV at 50 ns (``downhop`` at tt, 30 pF).
+- Cause: the restore follower, switched on at TRIP with 20 uA tails, had brought DRV only from
+  1.22 to 1.31 V against G at 1.44 V when the loop closed, and Rz Cc of 29 ns then dragged G.
+- Fix: the restore follower is biased through the whole hop with 60 uA tails, and the join
+  delay is starved by the adaptive-bias copy, so the loop closes about 4 ns after TRIP at
+  5 mA and when FIRE falls at light load. The error fell to 7.7 mV.
+
+## 25. Hold follower out of headroom
+
+- Symptom: G 136 mV below its sample and the held current 253 uA high at 10 uA (``hold_loops``,
+  ``hold_sweep``).
+- Cause: a boosted 45 uA follower with a 4/2 um mirror, whose output device ran out of
+  headroom with G at 1.48 V.
+- Fix: a 10 uA upper half with a 40/1 um mirror, giving 1.2 uA of error.
+
+## 26. Charge-offset capacitor at the join
+
+- Symptom: the light-load error at 50 ns rose from 11 to 56 mV and the function run had one
+  error (``func`` at tt).
+- Cause: a 40 fF capacitor on DRV meant to cancel the join kick over-corrected it.
+- Fix: removed.
+
+## 27. Overshoot after an early join at 5 mA
+
+- Symptom: 40.8 mV at 50 ns (``func`` at tt).
+- Cause: the Miller plate is restored to the held G, but with all 42 fingers back the loop
+  needs G about 0.13 V higher, and Rz then slowly dragged G down.
+- Fix: Rz stays shorted while TRIP is high, giving 31.9 mV.
+
+## 28. Held current at 5 mA spread over corners
+
+- Symptom: the held pass current at 5 mA runs from 21% low to 16% high over the corners
+  (``hold_sweep``).
+- Cause: the depth of triode at 5 mA moves with corner and supply, and neither the finger
+  split nor the Vsg offset of the switched fingers can follow it.
+- Fix: not made. A sensed hold, a sense copy servoed to 1.1/1.4 of its sample, is the known
+  remedy. Rows ``held_current_heavy``, ``heavy_landing`` and ``heavy_undershoot`` stay listed.
+
+## 29. Drawn vias with no cut
+
+- Symptom: Magic's own extraction of the drawn dropper matched the schematic, but the GDS
+  extraction left every drain finger on a net of its own.
+- Cause: a via1 of 0.15 um in Magic is smaller than the cut and its border, so the GDS writer
+  drew no cut there.
+- Fix: via1 drawn 0.26 um and via2 0.28 um, the cut plus its border.
+
+## 30. Wires painted over contacts
+
+- Symptom: contacts missing from the drawn cells wherever a wire was painted after them.
+- Cause: painting a wire layer over a contact in Magic replaces the contact.
+- Fix: the layout script collects every contact and via and paints them last, lowest first.
+
+## 31. Zero-length gates
+
+- Symptom: PMOS devices of 1 um length vanished from the drawn driver, which shorted VDD to
+  VGD.
+- Cause: a gate length of 1 was halved in Tcl integer arithmetic to 0.
+- Fix: every halving in the script is done in floating point.
+
+## 32. Drawn driver slower than its schematic
+
+- Symptom: tau_ON 0.454 ns at ss_cold with the drawn driver and dropper against 0.264 ns on
+  the schematic (``driver_block`` in the driver's own configuration).
+- Cause: FIRE's rise at the driver input slows from about 0.25 to 0.6 ns, because the drawn
+  driver's metal2 tracks run the width of the cell, NMOS on one side and PMOS on the other,
+  and the kit's buffer is simulated extracted there.
+- Fix: not made. The drawn driver stays out of the whole-circuit runs until the replica,
+  which must copy its delays, is drawn the same way.
