@@ -56,5 +56,12 @@ meas tran tm_w2 when v(midw2)=v(half) rise=1
 meas tran tt_w2 when v(tripw2)=v(half) rise=1
 let trip_w2_ps = (tt_w2 - 2*tm_w2 + tr_w2)*1e12
 echo "trip_w2_ps = $&trip_w2_ps"
+
+* worst window, signed, for the spread row
+let trip_worst_ps = trip_w0p5_ps
+if abs(trip_w2_ps) gt abs(trip_w0p5_ps)
+  let trip_worst_ps = trip_w2_ps
+end
+echo "trip_worst_ps = $&trip_worst_ps"
 .endc
 .end
