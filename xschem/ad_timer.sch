@@ -211,7 +211,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 1240 0 0 {name=MNS1 L=0.15 W=1.5 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1340 0 0 {name=MNS2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1240 0 0 {name=MNS3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 1240 0 0 {name=MNQK L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 1340 0 0 {name=MNQF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 1340 0 0 {name=MNQF L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1200 0 0 {name=MPTR L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 1300 0 0 {name=MNTR L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1100 0 0 {name=MW3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -404,10 +404,10 @@ C {devices/lab_pin.sym} 1440 1100 0 0 {name=l178 lab=TRIP}
 C {devices/lab_pin.sym} 1480 1100 0 1 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 1280 1240 0 0 {name=l180 lab=CMP}
 C {devices/lab_pin.sym} 1320 1240 0 1 {name=l181 lab=VSS}
-C {devices/lab_pin.sym} 1320 1370 0 1 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} 1320 1370 0 1 {name=l182 lab=QN}
 C {devices/lab_pin.sym} 1280 1340 0 0 {name=l183 lab=MIDD}
 C {devices/lab_pin.sym} 1320 1340 0 1 {name=l184 lab=VSS}
-C {devices/lab_pin.sym} 1480 1270 0 1 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 1480 1270 0 1 {name=l185 lab=QN}
 C {devices/lab_pin.sym} 1440 1240 0 0 {name=l186 lab=MAX}
 C {devices/lab_pin.sym} 1480 1240 0 1 {name=l187 lab=VSS}
 C {devices/lab_pin.sym} 1600 1240 0 0 {name=l188 lab=TRIP}
