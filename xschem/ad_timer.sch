@@ -33,11 +33,13 @@ T {tail switch 2/0.15, FIRE high only} 60 1060 0 0 0.15 0.15 {}
 T {pair 6/0.3 with body on the tail,
 inputs work down to VSS} 60 1420 0 0 0.15 0.15 {}
 T {MXR holds X high while idle} 440 1060 0 0 0.15 0.15 {}
-T {MPCP 4/0.15 against 0.42: CMP flips
-near 1.1 V on the slow fall of X} 940 1380 0 0 0.15 0.15 {}
+T {MPCP 2/0.15 against 0.42 keeps CMP low
+while X idles near 1 V at low input levels} 940 1380 0 0 0.15 0.15 {}
 T {Set stack, latch and output} 1260 1000 0 0 0.4 0.4 {}
 T {QB is set by CMP while MIDD or by MAX,
-the keeper holds it and FIRE low clears it} 1260 1420 0 0 0.15 0.15 {}
+the keeper holds it and FIRE low clears it.
+MNQF cuts every pull-down of QB while FIRE
+is low, because MAX falls only ns after FIRE} 1260 1420 0 0 0.15 0.15 {}
 T {drives 30 fF} 1820 1380 0 0 0.15 0.15 {}
 T {Maximum on-time} 2260 1000 0 0 0.4 0.4 {}
 T {MS3 5/1 into one 50 fF unit C3
@@ -203,7 +205,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 760 1200 0 0 {name=MPD L=0.15 W=2 nf=1 mult=1 ad=
 C {sky130_fd_pr/pfet_01v8.sym} 560 1200 0 0 {name=MPX L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=MXR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 640 1460 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MPCP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MPCP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=MNCP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MPQR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1100 0 0 {name=MPQK L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
