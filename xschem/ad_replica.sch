@@ -295,7 +295,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3420 -240 0 0 {name=MN11 L=1 W=0.84 nf=1 mult=1 a
 N 3440 -350 3440 -270 {}
 N 3400 -380 3400 -240 {}
 N 3400 -310 3240 -310 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -250 0 0 {name=C3 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -250 0 0 {name=C3 model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
 N 3580 -280 3580 -310 {}
 N 3580 -310 3440 -310 {}
 C {devices/lab_pin.sym} 3580 -220 0 1 {name=l73 lab=VSS}
