@@ -46,8 +46,14 @@ build/netlists $(HOME)/.xschem:
 clean:
 	rm -rf build
 
-# block benches while designing: make block BENCH=ad_timer CORNER=tt
-BENCH      ?= ad_timer
+# block benches while designing: signoff decks by bench name,
+# make bench BENCH=timer_block CORNER=tt, and the plain decks of the
+# bias cell, ladder and sequencer, make block BENCH=ad_ladder CORNER=tt
+.PHONY: bench
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)
+
+BENCH      ?= timer_block
 CORNER     ?= tt
 PROCESS_tt := tt
 PROCESS_ss_hot  := ss

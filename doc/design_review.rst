@@ -192,7 +192,8 @@ The weaker concerns below were left to the designers.
 =============================
 
 A second reading of the plan found the cases below. Each is kept as a row of the project's
-own configuration.
+own configuration. Figures come from ``signoff run signoff/autodrop.toml`` on the schematic
+netlists with the dropper extracted.
 
 .. list-table::
    :header-rows: 1
@@ -205,27 +206,107 @@ own configuration.
    * - S1
      - A 10% hold error at 5 mA lets the output fall towards 0.99 V after the trip.
      - ``heavy_landing``, ``heavy_undershoot``
-     - Open. At tt the 5 mA down-hop reaches 0.897 V and is 79 mV off at 50 ns.
+     - Open. The loop now closes about 4 ns after TRIP at 5 mA, so tt holds (29.5 mV at
+       50 ns, lowest 1.075 V), but the held current runs -21% to +16% over the corners
+       (``hold_sweep``), so ss_hot misses landing (89 mV) and ff_cold and ss_cold miss
+       undershoot (1.016 and 1.041 V).
    * - S2
      - An NMOS follower cannot restore DRV when G is near 0.3 V at heavy load.
-     - none yet
-     - Open. The restore follower is an NMOS pair.
+     - ``hold_stability`` at 5 mA
+     - Closed. Both followers have complementary input pairs; ``hold_loops`` opens each at
+       10 uA and 5 mA, 72.4 deg worst (ff_cold).
    * - S3
      - The phase margin may dip between the end loads.
      - ``phase_margin_midload``
-     - Holds at tt (75.2 deg worst), misses at ss_cold (44.1 deg at 1 mA, 30 pF, 1.1 V).
+     - Closed. 47.3 deg worst (ss_cold, 1 mA, 30 pF, 1.1 V), from the smaller restore pair
+       and switched-finger follower on G.
    * - S4
      - FIRE falling without TRIP skips the restore phase.
      - ``reset_in_hold``
-     - Open in the circuit, but the output recovers: 2.3 mV from 1.4 V at 300 ns at tt,
-       4.8 mV at worst (ff_cold).
+     - Open in the circuit, but the output recovers: 2.0 mV from 1.4 V at 300 ns at tt,
+       4.7 mV at worst (ff_cold).
 
-4. Mismatch
-===========
+4. Review of the first cut
+==========================
 
-With ten fixed-seed mismatch samples the landing level spreads from 0.90 V to 1.30 V over
-the four corners (``signoff run``, ``downhop``), and up to 148 mV from 1.1 V at 50 ns at
-tt, far beyond the budget. The midpoint
-comparator's input devices are 0.6 um2 each, so its offset is far above the budget of
-3.5 mV, and the hold buffer's offset moves the held pass current. Both rows with samples stay in
-``signoff/pending``.
+A review of the first cut found the faults below. Each names the run that now covers it.
+Block figures come from the block testbenches under ``signoff run``, whole-circuit figures
+from ``downhop`` and ``func`` in the same run, all on the schematic netlists with the dropper
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failing case
+     - Fix as built
+     - Covered by, and what it shows
+   * - C1
+     - The midpoint comparator's offset, tens of millivolts, sets the landing.
+     - Pair 40/0.3 um, low-threshold loads and mirrors 8/0.6 um, NMOS mirror 3/0.7 um, 175 uA
+       more tail while FIRE is high. It stays continuous-time.
+     - Row ``midpoint_offset`` (``cmp_block``, 20 samples): 2.87 mV at tt, 3.22 mV at
+       ss_cold, against 3 mV; listed. Row ``midpoint_delay``: 0.48 to 0.53 ns against
+       0.40 ns; listed. The kick into VMID grew to 16 fC against 1 fC.
+   * - C2
+     - The dropper's gate level comes from one small diode, so the 30 pF discharge runs
+       24.7 to 69.9 mV/ns over the samples.
+     - The reference is a stack of 16 in series of 16 dropper units, drawn in the
+       dropper's own array; the dropper has 256 units of 0.42/0.35 um.
+     - Row ``dropper_spread`` (``dropper_block``, 20 samples): 4.9% at tt, 5.4% at ss_cold
+       from IBIAS, 1.8% on a fixed IBN line; listed, the rest is the bias cell's mirrors.
+       ``downhop``: every 30 pF hop within 7.71 ns at the nominal corners.
+   * - C3
+     - Fixed delays eat the fall to the midpoint: the C1 window is 0.07 ns at ss_cold.
+     - Timer with four 50 fF units for each capacitor, a two-gate trip path and a source
+       kick canceller; driver with a TRIP pull-down (tau_OFF 0.05 to 0.08 ns).
+     - ``downhop`` ``c1_window_ns`` at 15 pF: 0.61 ns or more at every corner. t_dt is
+       0.36 to 1.03 ns over corners and windows (``timer_block``), so tau_OFF + t_dm + t_dt
+       is above 1.0 ns at ss_cold and ss_hot. Row ``timer_spread``: 158 and 178 ps against
+       60 ps; listed.
+   * - C4
+     - The held pass current is trimmed for light load and is 12% low at 5 mA.
+     - The 20 switched fingers sit one Vsg above G during the hop, and the loop closes
+       about 4 ns after TRIP at 5 mA. A sensed hold is not built.
+     - ``hold_sweep`` at 10 uA, 100 uA, 1 mA and 5 mA at every corner; rows
+       ``held_current_heavy`` (-21% to +16%) and ``held_current_light`` (-4.4 uA at
+       ff_cold) are listed.
+   * - C5
+     - At the join the pass gate jumps about +0.10 V and the output creeps 18 mV.
+     - Not fixed: the gate still jumps about +77 mV at the join (``func`` at tt).
+     - ``downhop`` ``v_release20_v`` and ``v50_err_mv``: 6.4 mV at 50 ns at tt, 30 pF,
+       inside the landing budget at the nominal corners.
+   * - C6
+     - The sequencer's outputs reach the macro from ideal bridge edges.
+     - Each output goes through ``sky130_fd_sc_hd__buf_4``, the flow's port buffer
+       (``spice/ad_seq_io.spice``).
+     - Every whole-circuit testbench.
+   * - C7
+     - The lock's header named a file and used a word of the brief.
+     - The locked limits are copied again, with the row ``hold_stability``.
+     - ``signoff lock`` in every run.
+
+The hold follower and the restore follower are each opened by a Tian probe at a port of
+their own in ``hold_loops``; the sample and the join-delay node are held by 1 Ohm from DC
+sources there, because a held node has no DC operating point. ``hold_sweep`` pulls VDDINT to
+1.1 V through a switch model in place of the dropper, which is a testbench stimulus and not
+part of the macro.
+
+5. Drawn core
+=============
+
+The dropper and its reference stack are drawn in one array and sign off in
+``signoff/ad_dropper.toml`` (DRC, LVS, and the row ``sink_current`` on the extracted
+netlist, 1.31 to 1.33 mA). Every whole-circuit testbench simulates it extracted. The driver
+is drawn and passes DRC and LVS in ``signoff/ad_driver.toml``, but its row ``gate_rise`` misses
+drawn (0.458 ns at ss_cold against 0.3 ns), and it is kept out of the whole circuit until the
+replica is drawn alike. The replica and the timer are not drawn. The planted layout fault (a
+row of drain vias left out) is caught by LVS, and the planted circuit fault (the comparator's
+boost switch on VDD) by the row ``quiescent``.
+
+6. Crossings
+============
+
+The block benches were not run at the crossings of process, temperature, supply and
+passives in this round; the item stands in ``signoff/pending``.

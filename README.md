@@ -21,81 +21,112 @@ and the sequencer is `rtl/ad_seq.sv`.
                           ---- VMID (1.25 V, 5 pF) ----------+      |
  IBIAS 10 uA -> ad_bias -- IBN, IBP to every block           |      v
                                                               |   ad_ota --DRV/G--> ad_pass --> VDDINT
-                                       VDDINT --> ad_cmp_mid <+      ^  hold buffer, restore       |
-                                                    | MID             |  follower, sample of G      |
- FIRE --> ad_replica -- REP --> ad_timer <----------+                 |                             |
-                                   | TRIP ------------------> phases of ad_ota and ad_pass          |
- FIRE, TRIP --> ad_driver -- G_DROP --> ad_dropper (NMOS, 1.3 mA) ---------------------------------+
+                                       VDDINT --> ad_cmp_mid <+      ^  hold and restore         |
+                                                    | MID             |  followers, HOP           |
+ FIRE --> ad_replica -- REP --> ad_timer <----------+                 |                           |
+                                   | TRIP ------------------> phases of ad_ota and ad_pass        |
+ FIRE, TRIP --> ad_driver -- G_DROP, VGD --> ad_dropper (NMOS, 1.3 mA, reference stack) ---------+
  ad_seq (SystemVerilog, 100 MHz): REQ, REQ_LO, TRIP -> SEL_LO, FIRE, READY, REJECT, ERR
 ```
 
 Between hops the amplifier, the pass device and the Miller capacitor Cc (0.65 pF, with a
 44 kOhm nulling resistor) form an ordinary regulator. FIRE starts the hold phase: the top
-plate of Cc floats, a hold buffer keeps the pass gate on a sample taken at FIRE, and 20 of
-the pass device's 42 fingers are switched off, so the pass current matches what the load
-draws at 1.1 V. The dropper sinks a nearly constant current until the timer trips. In the
-restore phase that follows, a follower drives the top plate of Cc back to the gate, and the
-loop closes when the sequencer lowers FIRE.
+plate of Cc floats, a hold follower keeps the pass gate on a sample taken at FIRE, and the
+gate of 20 of the pass device's 42 fingers is held one Vsg above the pass gate, so the held
+current roughly matches what the load draws at 1.1 V. The dropper sinks a nearly constant
+current, set by a stack of its own units that carries the VGD rail current, until the timer
+trips. In the restore phase that follows, a follower drives the top plate of Cc back to the
+gate. The loop closes a load-dependent delay after TRIP (about 4 ns at 5 mA) or when the
+sequencer lowers FIRE, whichever comes first.
 
 ### 1.1 Leaf cells
 
-The leaf cells and their ports are listed below, in port order. The first-cut figures are
-those of the block testbenches in `benches/blocks/` at tt.
+The leaf cells and their ports are listed below, in port order, with figures of their block
+testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 
-| Leaf | Ports | Contents and first-cut figures |
+| Leaf | Ports | Contents and figures |
 |---|---|---|
-| ad_bias | VDD VSS IBIAS IBN IBP | NMOS diode on IBIAS and two 5 uA branches that make the IBN and IBP lines, 19.5 uA in all |
-| ad_ladder | VDD VSS VREF SEL_LO VSET VMID | two strings of 28 res_high_po units, a transmission-gate mux on VSET, 5 pF on VMID, 7.5 uA from VREF |
-| ad_ota | VDD VSS INP INN G DRV FIRE TRIP IBN IADAPT | weak-inversion NMOS pair with 1:10 output mirrors (Gm about 20 uS), the phase switches, the 0.5 pF sample of G with a dummy switch, a 10 uA hold buffer and a restore follower; 45 uA idle |
-| ad_pass | VDD VSS G DRV VOUT IADAPT FIRE TRIP | pfet_01v8_lvt pass device of 42 fingers of 4 um (20 switched off while FIRE is high), Cc 0.65 pF with Rz 44 kOhm, the 31 kOhm minimum load and a 1:84 adaptive-bias copy |
-| ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS-input continuous-time comparator with 20 uA more tail while FIRE is high; t_dm 0.40 ns, 24 uA idle |
-| ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | matched PMOS sources (18 um and 18.8 um) into C1 and C2 (two 50 fF MIM units each), a PMOS-input comparator, a maximum on-time ramp and the TRIP latch; t_dt 0.6 to 0.9 ns, 2 nA idle |
-| ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain with a low-threshold transmission gate from the VGD rail; tau_ON 0.21 ns, tau_OFF 0.21 ns, VGD sag 6.8 mV |
-| ad_dropper | D G S | nfet_01v8, 270 fingers of 0.42 um by 0.25 um; 1.42 mA at 1.4 V and 1.32 mA at 1.1 V |
-| ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own VGD rail and a starved delay stage; t_rep 2.15 ns |
+| ad_bias | VDD VSS IBIAS IBN IBP | NMOS diode on IBIAS and two 5 uA branches that make the IBN and IBP lines |
+| ad_ladder | VDD VSS VREF SEL_LO VSET VMID | two strings of 28 res_high_po units, a transmission-gate mux on VSET, 5 pF on VMID |
+| ad_ota | VDD VSS INP INN G DRV FIRE TRIP IBN IADAPT HOP HOUT HFB ROUT RFB | NMOS pair with 1:10 mirrors, the phase switches, the 0.5 pF sample of G, complementary hold and restore followers whose outputs and inverting inputs are ports, and the join delay that makes HOP; 42 uA idle |
+| ad_pass | VDD VSS G DRV VOUT IADAPT HOP TRIP | pfet_01v8_lvt pass device of 42 fingers of 4 um, 20 of them on a gate held one Vsg above G during the hop, Cc 0.65 pF with Rz 44 kOhm, the 31 kOhm minimum load and a 1:84 adaptive-bias copy |
+| ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS pair 40/0.3 um, low-threshold loads 8/0.6 um, 175 uA more tail while FIRE is high; offset sigma 2.87 mV, t_dm 0.49 to 0.52 ns, 21.5 uA idle |
+| ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.5/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator, a two-gate trip path, a maximum on-time ramp (12.2 ns); trip spread sigma 158 ps |
+| ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain with a low-threshold transmission gate from the VGD rail, a TRIP pull-down, and the rail's 3.6 uA source with 18 pF; tau_ON 0.18 ns, tau_OFF 0.06 ns, VGD sag 8.3 mV |
+| ad_dropper | D G S R | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack on R (16 in series of 16 units); 1.30 mA at 1.1 V |
+| ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge and a trim capacitor C3 of 5 um |
 
 Two ports differ from the first plan. The amplifier and the pass device share no SENSE line,
 because the hold holds the pass gate on its sample rather than a sensed current, and the
 midpoint comparator takes FIRE for its hop-only tail current.
 
+### 1.2 Drawn core
+
+`layout/draw.tcl` (Magic) draws ad_dropper and ad_driver. The dropper's 256 fingers and its
+256 reference units are one array of identical fingers, 16 rows with one stage of the stack
+in the middle of each row between dropper fingers, substrate taps in every row and a guard
+ring. The driver stands in one row of devices over a channel of metal2 tracks, with its 18 pF
+of MIM below. Pictures are in `doc/layout_ad_dropper.png` and `doc/layout_ad_driver.png`
+(`make layout-png`). The dropper signs off in its own configuration (`signoff/ad_dropper.toml`,
+zero DRC errors, LVS match, 2056 um2) and is simulated extracted in every whole-circuit
+testbench. The driver is DRC- and LVS-clean in `signoff/ad_driver.toml` but stays schematic
+in the whole circuit until the replica, its timing copy, is drawn. The replica and the timer
+are not drawn yet.
+
 ## 2. Results
 
-The table below gives every row of the specification's sign-off check, with the figure at
-the typical corner (tt, 1.8 V, 27 C). Every figure comes from the schematic netlists, none
-from a layout, and each names its testbench in `benches/`, run by `signoff run
-signoff/autodrop.toml`. The worst corner is given where the row misses there. Rows that miss
-stand in `signoff/pending` with their reasons.
+The table below gives every row of the specification's sign-off check, with its figure at
+the typical corner (tt, 1.8 V, 27 C) and its worst figure over the four corners and the
+mismatch samples. Every figure comes from `signoff run signoff/autodrop.toml` on the
+schematic netlists with the dropper extracted (capacitance only); none comes from the model,
+which is not built yet. Rows that miss stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt figure | Testbench | Status |
+| Row | Limit | tt figure | Worst figure | Testbench | Status |
+|---|---|---|---|---|---|
+| downhop | 10 ns or less | 4.11 ns (15 pF), 7.33 ns (30 pF) | 7.71 ns (ss_hot, 30 pF) | downhop | met, 2.3 ns margin |
+| landing_50ns | 33 mV or less, 10 mismatch samples | 5.1 mV (15 pF), 6.4 mV (30 pF) | 52.3 mV (ss_hot, 15 pF, sample 7); 1 of 80 samples beyond | downhop | missed |
+| undershoot | 1.067 V or more, 10 mismatch samples | 1.079 V (15 and 30 pF) | 1.043 V (ff_cold, 15 pF, sample 3); 21 of 80 below | downhop | missed |
+| uphop | 300 ns or less | 231 ns (10 uA), 194 ns (5 mA) | 369 ns (ss_hot, 5 mA) | uphop | missed at ss_hot, 5 mA |
+| phase_margin | 45 deg or more | 49.6 deg | 45.4 deg (ff_cold, 30 pF, 10 uA, 1.1 V) | loop | met, 0.4 deg margin |
+| headroom | 1.37 V or more | (row at ss only) | 1.3797 V (ss_cold) | dropout | met, 9.7 mV margin |
+| quiescent | 160 uA or less | 149.6 uA | (row at tt only) | iq | met, 10.4 uA margin |
+| model_agreement | 10 mV or less | not built | | model | pending |
+| function_typical | 0 errors | 0 | | func | met |
+| function | 0 errors | 0 | 1 (ss_hot, the 5 mA up-hop) | func | missed at ss_hot |
+| hold_stability | 45 deg or more | 72.7 deg | 72.4 deg (ff_cold) | hold_loops | met, 27 deg margin |
+| startup | 1.372 to 1.428 V | 1.405 V | 1.399 V (ss_cold) | startup | met |
+| logic_bench | 0 failures | 0 | | logic (Icarus) | met |
+| logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
+| setup_slack, hold_slack, route_violations | 0 ns or more, 0 | not built | | flow | pending |
+| downhop_fast (stretch) | 5 ns or less | 4.11 ns (15 pF), 7.33 ns (30 pF) | | downhop | missed at 30 pF |
+| landing_tight (stretch) | 15 mV or less | 21.5 mV (15 pF), 20.9 mV (30 pF) | | downhop | missed |
+
+The project keeps rows of its own, from a second review of the plan and from the review of
+the first cut. They are listed below in the same way.
+
+| Row | Limit | tt figure | Worst figure | Testbench | Status |
+|---|---|---|---|---|---|
+| heavy_landing | 33 mV or less at 5 mA | 29.5 mV | 89.0 mV (ss_hot) | func | missed at ss_hot |
+| heavy_undershoot | 1.067 V or more at 5 mA | 1.075 V | 1.016 V (ff_cold) | func | missed at ff_cold and ss_cold |
+| phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 74.7 deg | 47.3 deg (ss_cold, 1 mA, 30 pF) | loop | met, 2.3 deg margin |
+| reset_in_hold | 28 mV or less | 2.0 mV | 4.7 mV (ff_cold) | reset_hold | met |
+| midpoint_offset | sigma 3 mV or less, 20 samples | 2.87 mV | 3.22 mV (ss_cold) | cmp_block | missed at ss_cold |
+| midpoint_delay | 0.40 ns or less | 0.52 ns | 0.53 ns (ss_hot) | cmp_block | missed |
+| timer_spread | sigma 60 ps or less, 20 samples | 158 ps | 178 ps (ss_cold) | timer_ratio | missed |
+| dropper_spread | sigma/mean 3% or less, 20 samples | 4.9% | 5.4% (ss_cold) | dropper_block | missed |
+| held_current_heavy | within 2% at 5 mA | -7.4% | -21.3% (ff_cold) | hold_sweep | missed |
+| held_current_light | within 2 uA at 10 uA | -1.0 uA | -4.4 uA (ff_cold) | hold_sweep | missed at ff_cold |
+
+The drawn blocks have configurations of their own, each with one row on the block alone.
+
+| Configuration | Row | Limit | Figure | Status |
 |---|---|---|---|---|
-| downhop | 10 ns or less | 3.99 ns (15 pF), 7.26 ns (30 pF) | downhop | met at tt; misses at ss_cold and ff_cold, 15 pF |
-| landing_50ns | 33 mV or less, 10 mismatch samples | 11.6 mV (15 pF), 0.3 mV (30 pF) without mismatch; up to 148 mV with mismatch | downhop | missed with mismatch |
-| undershoot | 1.067 V or more, 10 mismatch samples | 1.098 V (15 pF), 1.090 V (30 pF) without mismatch; 0.92 V with mismatch | downhop | missed with mismatch |
-| uphop | 300 ns or less | 224 ns (10 uA), 192 ns (5 mA) | uphop | met at tt; 365 ns at ss_hot, 5 mA |
-| phase_margin | 45 deg or more | 50.2 deg worst (30 pF, 10 uA, 1.1 V) | loop | met at every corner (46.1 deg at ff_cold) |
-| headroom | 1.37 V or more | 1.380 V at ss_cold and ss_hot (row corners) | dropout | met |
-| quiescent | 160 uA or less | 156.5 uA | iq | met |
-| model_agreement | 10 mV or less | not built | model | pending |
-| function_typical | 0 errors | 0 | func | met |
-| function | 0 errors | 0 at tt; 1 at ss_hot | func | misses at ss_hot (5 mA up-hop) |
-| startup | 1.372 to 1.428 V | 1.404 V | startup | met at every corner |
-| logic_bench | 0 failures | 0 | logic (Icarus) | met |
-| logic_reset | 0 unknown outputs | 0 | logic (Icarus) | met |
-| setup_slack, hold_slack, route_violations | 0 ns or more, 0 | not built | flow | pending |
-| downhop_fast (stretch) | 5 ns or less | 3.99 ns (15 pF), 7.26 ns (30 pF) | downhop | missed at 30 pF |
-| landing_tight (stretch) | 15 mV or less | 1.0 mV (15 pF), 9.4 mV (30 pF) | downhop | met at tt |
+| ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.30 to 1.33 mA over the corners, drawn | SIGNOFF PASS |
+| ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.28 ns at tt, 0.458 ns at ss_cold, drawn | missed at ss_hot and ss_cold |
 
-The project keeps four rows of its own, from cases found in a second review of the plan.
-
-| Row | Limit | tt figure | Testbench | Status |
-|---|---|---|---|---|
-| heavy_landing | 33 mV or less at 5 mA | 79 mV | func | missed |
-| heavy_undershoot | 1.067 V or more at 5 mA | 0.897 V | func | missed |
-| phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 75.2 deg | loop | met at tt; 44.1 deg at ss_cold |
-| reset_in_hold | 28 mV or less | 2.3 mV | reset_hold | met at every corner |
-
-One whole-circuit down-hop takes 18 s of CPU, and the function run 50 s (tt, one thread).
-A whole `signoff run` took 6 minutes on 8 cores.
+One whole-circuit down-hop takes 76 s of CPU with the dropper extracted (25 s with the
+schematic dropper), tt, one thread. A whole `signoff run signoff/autodrop.toml` took 31.5
+minutes on 8 cores.
 
 ## 3. Running it
 
@@ -106,11 +137,12 @@ make hop     # one down-hop and one up-hop at typical, plot in doc/hop_tt.png
 make test    # what CI runs: measurement tests, signoff run on every configuration, signoff/pending
 ```
 
-`make all` netlists the schematics into `build/netlists/` and compiles the sequencer for
-ngspice's d_cosim into `build/rtl/`. The figures of every testbench are computed by the
-measurement files in `benches/measure/`, which `tests/test_measures.py` (pytest) feeds with
-known-answer waveforms from `tests/cases/`. Block testbenches run one at a time with
-`make block BENCH=ad_timer CORNER=tt`.
+`make all` netlists the schematics into `build/netlists/`, compiles the sequencer for
+ngspice's d_cosim into `build/rtl/` and draws the core into `build/layout/`. The figures of the
+whole-circuit testbenches are computed by the measurement files in `benches/measure/`, which
+the pytest cases in `tests/` feed with known-answer waveforms from `tests/cases/`. Block
+testbenches run one at a time with `make bench BENCH=timer_block CORNER=tt`; the plain decks
+of the bias cell, ladder and sequencer with `make block BENCH=ad_ladder CORNER=tt`.
 
 ## 4. Tools
 
@@ -121,13 +153,15 @@ The project needs the tools below. `.ci/run` checks them and installs the Python
 | `signoff` | the project's sign-off: judges every row, corner and mismatch sample |
 | ngspice 45 with d_cosim | every testbench |
 | xschem | netlists of the leaf cells |
+| Magic | the drawn core (`layout/draw.tcl`); signoff also runs it, KLayout and netgen for DRC, LVS and extraction |
 | Icarus Verilog | the sequencer in ngspice and its self-checking testbench |
 | Python 3 with pytest, numpy, scipy, matplotlib | measurement tests and plots (the model is not built yet) |
 | SKY130 (sky130A) under `$PDK_ROOT` | devices, kit buffers and corners |
 
-`signoff run signoff/autodrop.toml` ends with one verdict line. Only SIGNOFF PASS is signed
-off. Today it ends SIGNOFF OPEN, because every item that fails is listed in
-`signoff/pending`.
+`signoff run` ends with one verdict line on each configuration in `signoff/`. Only SIGNOFF
+PASS is signed off. Today `signoff/ad_dropper.toml` ends SIGNOFF PASS, and
+`signoff/autodrop.toml` and `signoff/ad_driver.toml` end SIGNOFF OPEN, because every item that
+fails is listed in `signoff/pending`.
 
 ## 5. Documents
 
