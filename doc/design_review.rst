@@ -283,7 +283,8 @@ extracted.
        (``spice/ad_seq_io.spice``).
      - Every whole-circuit testbench.
    * - C7
-     - The lock's header named a file and used a word of the brief.
+     - The lock's header named its source by file name and used a word that the project's
+       files do not use.
      - The locked limits are copied again, with the row ``hold_stability``.
      - ``signoff lock`` in every run.
 
