@@ -10,9 +10,9 @@ XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subc
 PYTHON     ?= python3
 CONFIG     := signoff/autodrop.toml
 
-.PHONY: all netlists rtl hop test clean layout layout-png
+.PHONY: all netlists rtl hop test clean layout extract layout-png
 
-all: netlists rtl layout
+all: netlists rtl layout extract
 
 # ----------------------------------------------------------------------------
 # main job: one down-hop and one up-hop at typical, with a plot of VDDINT
@@ -94,6 +94,17 @@ build/rtl/ad_seq_cosim.spice: build/rtl/ad_seq.vvp
 build/rtl:
 	mkdir -p $@
 
+# block benches and the down-hop at the crossings of process, temperature,
+# supply and passives, on the schematics (run outside CI)
+CROSSINGS  := benches/crossings/crossings.toml
+.PHONY: crossings
+crossings: all
+	signoff sim $(CROSSINGS) dropper_block driver_block replica_block timer_block \
+	    cmp_block ota_block hold_sweep --schematic --samples 0 -j 2 --out build/crossings/blocks \
+	    | tee build/crossings.blocks.txt
+	signoff sim $(CROSSINGS) downhop --schematic --samples 0 --at cload=15p,30p -j 2 \
+	    --out build/crossings/downhop | tee build/crossings.downhop.txt
+
 # ----------------------------------------------------------------------------
 # drawn core: Magic script to GDS in build/layout, pictures in doc/
 # ----------------------------------------------------------------------------
@@ -109,6 +120,21 @@ build/layout/%.gds: layout/draw.tcl | build/layout
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 build/layout:
+	mkdir -p $@
+
+# Extracted netlists with parallel fingers merged, which the macro's
+# configuration simulates in place of the flat extraction (a third of the
+# time for the same wiring capacitance)
+extract: $(DRAWN_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds build/netlists/%.spice layout/extract.tcl | build/merged
+	rm -f $@
+	cd build/merged && CELL=$* GDS=../layout/$*.gds OUT=$*.spice \
+	    PORTS="$$(sed -n 's/^\.subckt $* //p' ../netlists/$*.spice)" \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/merged/$*.log"; exit 1; }
+
+build/merged:
 	mkdir -p $@
 
 layout-png: layout

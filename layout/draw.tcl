@@ -247,7 +247,8 @@ proc finish {cell} {
 # group is {group kind w l seq gate_net body}, a finger sequence drawn as one
 # diffusion. A tap strip above each segment ties its well to its body net.
 # MIM rows go below the channel: {row top bottom w l n per_row} or
-# {pattern letters nets bottom w l}.
+# {pattern letters nets bottom w l}. Returns the tracks' y, the right edge,
+# the top of the taps and each track's x extent.
 set track_pitch 0.6
 proc row_cell {devices tracks {caps {}}} {
     global track_pitch
@@ -335,6 +336,7 @@ proc row_cell {devices tracks {caps {}}} {
     }
 
     # tracks and their vias
+    set track_x [dict create]
     foreach net $tracks {
         set y [dict get $track_y $net]
         set xs {}
@@ -347,9 +349,10 @@ proc row_cell {devices tracks {caps {}}} {
         if {![llength $xs]} continue
         set xs [lsort -real $xs]
         rect m2 [expr {[lindex $xs 0]-0.2}] [expr {$y-0.2}] [expr {[lindex $xs end]+0.2}] [expr {$y+0.2}]
+        dict set track_x $net [list [expr {[lindex $xs 0]-0.2}] [expr {[lindex $xs end]+0.2}]]
         set xmax [expr {max($xmax, [lindex $xs end] + 0.6)}]
     }
-    return [list $track_y $xmax $ty1]
+    return [list $track_y $xmax $ty1 $track_x]
 }
 
 # ----------------------------------------------------------------------------
@@ -458,30 +461,41 @@ proc draw_ad_dropper {} {
 proc draw_ad_driver {} {
     file delete -force ad_driver.mag
     load ad_driver
+
+    # bias devices at the left, then the gate logic with the NAND's PMOS and
+    # NMOS side by side across one well break, so FIRE, onb and on stay
+    # short, and the transmission gate last, so G ends at the right edge
     set devices {
-        {nfet    0.5  0.15 1 tripb TRIP  VSS  VSS}
-        {nfet    5    0.15 1 onb   FIRE  nand VSS}
-        {nfet    5    0.15 1 nand  tripb VSS  VSS}
-        {nfet    4    0.15 1 on    onb   VSS  VSS}
-        {nfetlvt 20   0.15 4 G     on    VGD  VSS}
-        {nfet    4    0.15 1 G     onb   VSS  VSS}
-        {nfet    4    0.15 1 G     TRIP  VSS  VSS}
         {nfet    4.2  14   1 pb    IBN   VSS  VSS}
-        {pfet    1    0.15 1 tripb TRIP  VDD  VDD}
-        {pfet    3    0.15 1 onb   FIRE  VDD  VDD}
-        {pfet    3    0.15 1 onb   tripb VDD  VDD}
-        {pfet    10   0.15 2 on    onb   VDD  VDD}
-        {pfetlvt 24   0.35 4 VGD   onb   G    VDD}
         {pfet    2    8    1 pb    pb    VDD  VDD}
         {pfet    6    8    3 VGD   pb    VDD  VDD}
+        {pfet    1    0.15 1 tripb TRIP  VDD  VDD}
+        {pfet    3    0.15 1 onb   tripb VDD  VDD}
+        {pfet    12   0.15 2 on    onb   VDD  VDD}
+        {pfet    3    0.15 1 onb   FIRE  VDD  VDD}
+        {nfet    5    0.15 1 onb   FIRE  nand VSS}
+        {nfet    5    0.15 1 nand  tripb VSS  VSS}
+        {nfet    0.5  0.15 1 tripb TRIP  VSS  VSS}
+        {nfet    5    0.15 1 on    onb   VSS  VSS}
+        {nfet    4    0.15 1 G     TRIP  VSS  VSS}
+        {nfet    4    0.15 1 G     onb   VSS  VSS}
+        {nfetlvt 24   0.15 4 G     on    VGD  VSS}
+        {pfetlvt 24   0.35 4 VGD   onb   G    VDD}
     }
     set tracks {VDD TRIP FIRE tripb nand onb on G VGD pb IBN VSS}
     set caps {{row VGD VSS 30 30 10 2}}
-    lassign [row_cell $devices $tracks $caps] track_y xmax ytop
-    foreach net {VDD VSS VGD FIRE TRIP G IBN} {
+    lassign [row_cell $devices $tracks $caps] track_y xmax ytop track_x
+
+    # supplies and VGD along the whole cell, the signal pins on their tracks
+    foreach net {VDD VSS VGD} {
         set y [dict get $track_y $net]
         rect m2 0 [expr {$y-0.2}] $xmax [expr {$y+0.2}]
         pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+    }
+    foreach net {FIRE TRIP IBN G} {
+        set y [dict get $track_y $net]
+        lassign [dict get $track_x $net] x0 x1
+        pin $net m2 $x0 [expr {$y-0.2}] [expr {$x0+0.5}] [expr {$y+0.2}]
     }
     finish ad_driver
 }

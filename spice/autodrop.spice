@@ -10,7 +10,7 @@
 
 * logic inputs through kit buffers
 xbuf_sel   SEL_LO VSS VSS VDD VDD sel_int  sky130_fd_sc_hd__buf_2
-xbuf_fire  FIRE   VSS VSS VDD VDD fire_int sky130_fd_sc_hd__buf_2
+xbuf_fire  FIRE   VSS VSS VDD VDD fire_int sky130_fd_sc_hd__buf_8
 
 * bias and references
 xbias      VDD VSS IBIAS ibn ibp                      ad_bias

@@ -36,8 +36,8 @@ N 340 -140 380 -140 {}
 C {devices/lab_pin.sym} 220 -380 0 0 {name=l2 lab=FIRE}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l3 lab=FIRE}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -380 0 0 {name=MP4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -240 0 0 {name=MN4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -380 0 0 {name=MP4 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -240 0 0 {name=MN4 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 580 -350 580 -270 {}
 N 540 -380 540 -240 {}
 N 420 -310 540 -310 {}
@@ -59,7 +59,7 @@ N 580 -240 580 -210 {}
 N 580 -210 580 -80 {}
 N 20 -80 580 -80 {}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -240 0 0 {name=MN5 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -240 0 0 {name=MN5 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -380 0 0 {name=MP5 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 580 -300 700 -300 {}
 N 700 -300 700 -240 {}
@@ -89,7 +89,9 @@ N 1280 -470 1280 -270 {}
 N 920 -410 920 -470 {}
 N 1120 -270 1120 -470 {}
 T {LVT switch pair passes
-VGD fully at ss_cold} 760 -160 0 0 0.2 0.2 {}
+VGD fully at ss_cold,
+24 um NMOS for tau_ON
+0.29 ns drawn} 760 -160 0 0 0.2 0.2 {}
 T {TRIP pulls G down
 without the logic delay} 1240 -160 0 0 0.2 0.2 {}
 T {VGD rail
@@ -125,6 +127,6 @@ N 180 130 300 130 {}
 N 300 130 300 40 {}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
 T {18 pF, gate charge sags
-VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
+VGD by about 11 mV} 900 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=G}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=VGD}

@@ -18,12 +18,12 @@ iibn       vdd     ibn     5u
 xbn        ibn ibn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* FIRE at 6 ns and TRIP at 14 ns through kit buffers, both low by 19 ns
+* FIRE at 6 ns through the core's FIRE buffer, TRIP at 14 ns, both low by 19 ns
 * ----------------------------------------------------------------------------
 
 vfa        fire_a  0       pwl(0 0 6n 0 6.1n {vdd} 18n {vdd} 18.1n 0)
 vta        trip_a  0       pwl(0 0 14n 0 14.1n {vdd} 19n {vdd} 19.1n 0)
-xbf        fire_a 0 0 vlogic vlogic fire       sky130_fd_sc_hd__buf_2
+xbf        fire_a 0 0 vlogic vlogic fire       sky130_fd_sc_hd__buf_8
 xbt        trip_a 0 0 vlogic vlogic trip       sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------

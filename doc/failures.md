@@ -258,5 +258,19 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
 - Cause: FIRE's rise at the driver input slows from about 0.25 to 0.6 ns, because the drawn
   driver's metal2 tracks run the width of the cell, NMOS on one side and PMOS on the other,
   and the kit's buffer is simulated extracted there.
-- Fix: not made. The drawn driver stays out of the whole-circuit runs until the replica,
-  which must copy its delays, is drawn the same way.
+- Fix, in three steps (``driver_block`` drawn at ss_cold): FIRE driven by a buf_8, the
+  buffer that now drives FIRE inside the core, 0.354 ns; the gate logic redrawn with the
+  NAND's PMOS and NMOS side by side and the signal pins on their own tracks, so FIRE falls
+  from 19 to 3 fF and G from 33 to 19 fF, 0.313 ns; the inverter raised to 12/5 um and the
+  switch NMOS to 24 um, 0.286 ns (0.270 ns at ss_hot). The replica's driver copy got the
+  same sizes.
+
+## 33. Merged extraction with picofarads between the dropper's ports
+
+- Symptom: with the project's own extraction of the dropper, the whole-circuit down-hop never
+  reached the midpoint, while the dropper alone sank its current.
+- Cause: the extraction script began with ``extract no all``, which in Magic also turns off
+  the adjustment of overlap capacitance, so G, D and S got several picofarads each.
+- Fix: the script sets only ``extract do local`` and ``extract no resistance``, as a plain
+  extraction does. The merged dropper then lands within 0.1 mV of the flat extraction at tt
+  and simulates in a third of the time.
