@@ -102,7 +102,7 @@ crossings: all
 	signoff sim $(CROSSINGS) dropper_block driver_block replica_block timer_block \
 	    cmp_block ota_block hold_sweep --schematic --samples 0 -j 2 --out build/crossings/blocks \
 	    | tee build/crossings.blocks.txt
-	signoff sim $(CROSSINGS) downhop --schematic --samples 0 --at cload=15p,30p -j 2 \
+	signoff sim $(CROSSINGS) downhop --schematic --samples 0 --at cload=15p,30p --at iload=10u -j 2 \
 	    --out build/crossings/downhop | tee build/crossings.downhop.txt
 
 # ----------------------------------------------------------------------------

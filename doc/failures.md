@@ -274,3 +274,15 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
 - Fix: the script sets only ``extract do local`` and ``extract no resistance``, as a plain
   extraction does. The merged dropper then lands within 0.1 mV of the flat extraction at tt
   and simulates in a third of the time.
+
+## 34. Replica delay set by the MIM corner
+
+- Symptom: at the crossing of fast transistors and high passives (ff, 85 C, 1.71 V) the
+  replica ran 290 ps slower than with low passives, while the delays it stands for did not
+  move (``replica_block`` at the crossings); at the four corners the whole-circuit landing at
+  15 and 30 pF spread from 1.070 to 1.100 V (``downhop``, schematic).
+- Cause: the starved discharge node and the trim node were loaded by MIM capacitors, whose
+  corner adds to the transistors' at ss and ff instead of following them.
+- Fix: both loads are nfet gates (1.3/1.3 and 2.7/2.7 um), so the replica follows only the
+  transistors. The landing now spreads from 1.082 to 1.091 V over the four corners at 15 and
+  30 pF, and the replica's delay no longer depends on the passives' corner.
