@@ -487,6 +487,217 @@ proc draw_ad_driver {} {
 }
 
 # ----------------------------------------------------------------------------
+# ad_replica
+# ----------------------------------------------------------------------------
+
+# Lower left and right x of each device that row_cell places, for parts
+# drawn beside the row
+proc row_places {devices} {
+    global sd_len
+    set x 1.45
+    set well ""
+    set places {}
+    foreach dev $devices {
+        if {[lindex $dev 0] eq "group"} {
+            lassign $dev - kind w l seq
+            set n [expr {([llength $seq] - 1) / 2}]
+        } else {
+            lassign $dev kind w l n
+        }
+        set body [lindex $dev end]
+        set this_well [expr {[string match p* $kind] ? "n $body" : "p $body"}]
+        if {$this_well ne $well} {
+            if {$well ne ""} { set x [expr {$x + 2.8}] }
+            set well $this_well
+        }
+        set xend [expr {$x + ($n+1)*$sd_len + $n*$l}]
+        lappend places [list $x $xend]
+        set x [expr {$xend + 1.25}]
+    }
+    return $places
+}
+
+# MIM of w by l with its lower left corner at (x, y), top plate up to its
+# track at top_x on metal4, bottom plate up to its track at the left edge
+proc mim_strapped {x y w l top_x top_y bottom_y} {
+    mim $x $y $w $l
+    rect m4 [expr {$top_x-0.25}] [expr {$y+$l-0.2}] [expr {$top_x+0.25}] [expr {$top_y+0.22}]
+    via_m3_m4 $top_x $top_y
+    via_m2_m3 $top_x $top_y
+    rect m3 [expr {$x-0.14}] [expr {$y+$l}] [expr {$x+0.46}] [expr {$bottom_y+0.2}]
+    via_m2_m3 [expr {$x+0.16}] $bottom_y
+}
+
+# Starved discharge and output inverters in one row, each stage's PMOS and
+# NMOS in neighbouring segments so that x and net19 stay short. C2 and C3
+# hang under their own nets.
+proc draw_replica_delay {} {
+    file delete -force replica_delay.mag
+    load replica_delay
+    set units {VSS}
+    for {set i 0} {$i < 4} {incr i} { lappend units grep x grep VSS }
+    set devices [list \
+        {pfet    2    0.15 1 net18 x     VDD  VDD} \
+        {pfet    2    0.15 1 x     FIRE  VDD  VDD} \
+        [list group nfet 0.42 0.35 $units grep VSS] \
+        {nfet    1    0.15 1 net18 x     VSS  VSS} \
+        {nfet    0.84 1    1 net19 net18 VSS  VSS} \
+        {pfet    1    0.15 1 net19 net18 VDD  VDD} \
+        {pfet    2    0.15 1 REP   net19 VDD  VDD} \
+        {nfet    1    0.15 1 REP   net19 VSS  VSS} \
+    ]
+    set tracks {VDD FIRE grep x net18 net19 REP VSS}
+    lassign [row_cell $devices $tracks] track_y xmax ytop
+    set places [row_places $devices]
+
+    # C2 under the discharge group, C3 under the long NMOS
+    set c2 1.2
+    set c3 4.4
+    set y_cap [expr {-1.3 - 0.6*[llength $tracks] - 2.0}]
+    set y_vss [dict get $track_y VSS]
+    lassign [lindex $places 2] x0 x1
+    set c2_x [expr {($x0 + $x1)/2.0}]
+    mim_strapped [expr {$c2_x - $c2/2.0}] [expr {$y_cap - $c2}] $c2 $c2 $c2_x [dict get $track_y x] $y_vss
+    lassign [lindex $places 4] x0 x1
+    set c3_x [expr {$x1 + 0.6}]
+    mim_strapped [expr {$c3_x - $c3/2.0}] [expr {$y_cap - $c3}] $c3 $c3 $c3_x [dict get $track_y net19] $y_vss
+
+    paint_cuts
+    save replica_delay
+    return [list $track_y $xmax $ytop $places]
+}
+
+# bounding box of the edit cell
+proc cell_box {} {
+    select top cell
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# place a drawn cell with its origin at (x, y) and flatten it into the edit cell
+proc place_flat {cell x y} {
+    box $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    flatten -doinplace
+    select clear
+}
+
+# m3 wire from (x, y0) to (x, y1), with a via down to metal2 at each y in vias
+proc m3_drop {x y0 y1 vias} {
+    rect m3 [expr {$x-0.2}] [expr {min($y0,$y1)-0.2}] [expr {$x+0.2}] [expr {max($y0,$y1)+0.2}]
+    foreach y $vias { via_m2_m3 $x $y }
+}
+
+# The driver copy and the dummy dropper with its reference stack are the
+# drawn ad_driver and ad_dropper themselves, drawn in a scratch folder and
+# flattened in, so their delays and loads follow those cells. The driver's
+# TRIP track is tied to VSS, its G track is grep and its VGD track is vgdr;
+# the dropper's D is VDD, G is grep, R is vgdr and S is VSS.
+proc draw_ad_replica {} {
+    global dropper_stages dropper_pairs dropper_par dropper_w dropper_l sd_len track_pitch
+    # copies are drawn in a folder of their own, so their .mag and GDS files
+    # never replace the drawn cells' own
+    set here [pwd]
+    file mkdir replica_parts
+    cd replica_parts
+    draw_ad_driver
+    set driver_right [lindex [cell_box] 2]
+    draw_ad_dropper
+    lassign [cell_box] - - - dropper_top
+    lassign [draw_replica_delay] delay_y - delay_top places
+    cd $here
+
+    file delete -force ad_replica.mag
+    load ad_replica
+
+    # driver track heights, in the order draw_ad_driver gives them
+    set driver_y [dict create]
+    set k 0
+    foreach net {VDD TRIP FIRE tripb nand onb on G VGD pb IBN VSS} {
+        dict set driver_y $net [expr {-1.3 - $track_pitch*$k}]
+        incr k
+    }
+    set pin_x0 [expr {$driver_right - 0.5}]
+
+    # dropper array right of the driver's MIM bank (which ends at x = 62.1),
+    # delay row under it
+    set finger [expr {$sd_len + $dropper_l}]
+    set x_end [expr {4*$dropper_pairs*$finger + $dropper_par*$finger + 3*$sd_len + 2.4}]
+    set y_top [expr {$dropper_w + 1.6 + 0.6}]
+    set y_bot [expr {-($dropper_stages-1)*($dropper_w + 3.2) - 1.0 - 0.6}]
+    set ax 68.0
+    set ay [expr {-10.5 - $dropper_top}]
+    set dx 64.0
+    set dy [expr {$ay + $y_bot - 1.0 - 1.5 - $delay_top - 0.2}]
+    place_flat ad_driver 0 0
+    place_flat ad_dropper $ax $ay
+    place_flat replica_delay $dx $dy
+
+    # the copies' port labels would rename the replica's nets
+    box -10 -300 200 30
+    erase labels
+
+    set x_r [expr {$ax - 2.7}]
+    set x_g [expr {$ax - 1.0}]
+    set x_d [expr {$ax + $x_end + 1.0}]
+    set y_spine_top [expr {$ay + $y_top + 0.8}]
+    set y_spine_bot [expr {$ay + $y_bot}]
+    foreach net {VDD FIRE grep REP VSS} {
+        set y_$net [expr {$dy + [dict get $delay_y $net]}]
+    }
+
+    # vgdr: dropper R spine up to the VGD track
+    m3_drop $x_r $y_spine_top [dict get $driver_y VGD] [list [dict get $driver_y VGD]]
+
+    # grep: dropper G spine up to the G track and down to the delay row
+    set x_group [expr {$dx + [lindex $places 2 0] - 0.45}]
+    m3_drop $x_g $y_spine_top [dict get $driver_y G] [list [dict get $driver_y G]]
+    m3_drop $x_g $y_spine_bot $y_grep [list $y_grep]
+    rect m2 [expr {$x_g-0.2}] [expr {$y_grep-0.2}] [expr {$x_group+0.2}] [expr {$y_grep+0.2}]
+
+    # VDD: dropper D spine up to the VDD track and down to the delay row
+    set y_vdd_top [dict get $driver_y VDD]
+    rect m2 $pin_x0 [expr {$y_vdd_top-0.2}] [expr {$x_d+0.2}] [expr {$y_vdd_top+0.2}]
+    m3_drop $x_d $y_spine_top $y_vdd_top [list $y_vdd_top]
+    m3_drop $x_d $y_spine_bot $y_VDD [list $y_VDD]
+    rect m2 [expr {$dx+1.0}] [expr {$y_VDD-0.2}] [expr {$x_d+0.2}] [expr {$y_VDD+0.2}]
+
+    # VSS: TRIP tied at the right end, the dropper's ring up to the VSS track
+    # and down to the delay row
+    set y_vss_top [dict get $driver_y VSS]
+    set y_trip [dict get $driver_y TRIP]
+    set x_tie [expr {$pin_x0 + 1.2}]
+    rect m2 $pin_x0 [expr {$y_trip-0.2}] [expr {$x_tie+0.2}] [expr {$y_trip+0.2}]
+    rect m2 $pin_x0 [expr {$y_vss_top-0.2}] [expr {$x_tie+0.2}] [expr {$y_vss_top+0.2}]
+    m3_drop $x_tie $y_trip $y_vss_top [list $y_trip $y_vss_top]
+    set x_s [expr {$ax + 12.0}]
+    set y_ring [expr {$ay + $y_top + 1.7 - 0.205}]
+    via_m1_m2 $x_s $y_ring
+    m3_drop $x_s $y_ring $y_vss_top [list $y_ring $y_vss_top]
+    set x_s [expr {$dx + [lindex $places 5 0] + 1.0}]
+    set y_ring [expr {$ay + $y_bot - 1.0 + 0.205}]
+    via_m1_m2 $x_s $y_ring
+    m3_drop $x_s $y_ring $y_VSS [list $y_ring $y_VSS]
+
+    # FIRE down the gap between the MIM bank and the dropper
+    set x_f 63.9
+    set x_precharge [expr {$dx + [lindex $places 1 0] - 0.45}]
+    set y_fire_top [dict get $driver_y FIRE]
+    m3_drop $x_f $y_fire_top $y_FIRE [list $y_fire_top $y_FIRE]
+    rect m2 [expr {$x_f-0.2}] [expr {$y_FIRE-0.2}] [expr {$x_precharge+0.2}] [expr {$y_FIRE+0.2}]
+
+    # ports
+    foreach net {VDD VSS FIRE IBN} {
+        set y [dict get $driver_y $net]
+        pin $net m2 $pin_x0 [expr {$y-0.2}] [expr {$pin_x0+0.5}] [expr {$y+0.2}]
+    }
+    set x_rep [expr {$dx + [lindex $places end 1] - $sd_len/2.0}]
+    pin REP m2 [expr {$x_rep-0.2}] [expr {$y_REP-0.2}] [expr {$x_rep+0.2}] [expr {$y_REP+0.2}]
+    finish ad_replica
+}
+
+# ----------------------------------------------------------------------------
 # cells
 # ----------------------------------------------------------------------------
 

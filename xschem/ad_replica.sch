@@ -197,23 +197,6 @@ N 860 40 600 40 {}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
 T {18 pF, gate charge sags
 VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
-T {Wire loads
---------------------} 1000 -20 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1020 120 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 90 0 1 {name=l38 lab=onb}
-C {devices/lab_pin.sym} 1020 150 0 1 {name=l39 lab=VSS}
-C {devices/capa.sym} 1120 120 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l40 lab=on}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l41 lab=VSS}
-C {devices/capa.sym} 1220 120 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 90 0 1 {name=l42 lab=grep}
-C {devices/lab_pin.sym} 1220 150 0 1 {name=l43 lab=VSS}
-C {devices/capa.sym} 1320 120 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 90 0 1 {name=l44 lab=pb}
-C {devices/lab_pin.sym} 1320 150 0 1 {name=l45 lab=VSS}
-C {devices/capa.sym} 1420 120 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1420 90 0 1 {name=l46 lab=vgdr}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=grep}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=vgdr}
 T {Dummy dropper and starved delay
@@ -275,12 +258,13 @@ N 1720 -350 1720 -310 {}
 N 1720 -310 2860 -310 {}
 T {8 dropper units discharge x
 at the dropper's current density} 1840 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 -250 0 0 {name=C2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 -250 0 0 {name=C2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
 N 3020 -280 3020 -310 {}
 N 3020 -310 2860 -310 {}
 C {devices/lab_pin.sym} 3020 -220 0 1 {name=l70 lab=VSS}
-T {2.3 x 2.3 um, bias-timed
-part of t_rep} 3050 -160 0 0 0.2 0.2 {}
+T {1.2 x 1.2 um, bias-timed
+part of t_rep; the drawn
+wiring adds about 10 fF} 3050 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3220 -380 0 0 {name=MP9 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3220 -240 0 0 {name=MN10 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3240 -350 3240 -270 {}
@@ -295,11 +279,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 3420 -240 0 0 {name=MN11 L=1 W=0.84 nf=1 mult=1 a
 N 3440 -350 3440 -270 {}
 N 3400 -380 3400 -240 {}
 N 3400 -310 3240 -310 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -250 0 0 {name=C3 model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 -250 0 0 {name=C3 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 N 3580 -280 3580 -310 {}
 N 3580 -310 3440 -310 {}
 C {devices/lab_pin.sym} 3580 -220 0 1 {name=l73 lab=VSS}
-T {trim: 4.3 x 4.3 um sets t_rep} 3610 -230 0 0 0.2 0.2 {}
+T {trim: 4.4 x 4.4 um sets t_rep
+with the drawn wiring} 3610 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 -380 0 0 {name=MP11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 -240 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3800 -350 3800 -270 {}
@@ -317,7 +302,4 @@ N 3800 -310 3880 -310 {}
 C {devices/lab_pin.sym} 3880 -310 0 1 {name=l78 lab=REP}
 T {long NMOS into C3, a delay
 that follows the logic corners} 3380 -170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3980 -200 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3980 -230 0 1 {name=l79 lab=x}
-C {devices/lab_pin.sym} 3980 -170 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1720 -310 0 1 {name=l81 lab=x}
