@@ -197,23 +197,6 @@ N 860 40 600 40 {}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
 T {18 pF, gate charge sags
 VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
-T {Wire loads
---------------------} 1000 -20 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1020 120 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 90 0 1 {name=l38 lab=onb}
-C {devices/lab_pin.sym} 1020 150 0 1 {name=l39 lab=VSS}
-C {devices/capa.sym} 1120 120 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 90 0 1 {name=l40 lab=on}
-C {devices/lab_pin.sym} 1120 150 0 1 {name=l41 lab=VSS}
-C {devices/capa.sym} 1220 120 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 90 0 1 {name=l42 lab=grep}
-C {devices/lab_pin.sym} 1220 150 0 1 {name=l43 lab=VSS}
-C {devices/capa.sym} 1320 120 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 90 0 1 {name=l44 lab=pb}
-C {devices/lab_pin.sym} 1320 150 0 1 {name=l45 lab=VSS}
-C {devices/capa.sym} 1420 120 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1420 90 0 1 {name=l46 lab=vgdr}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=grep}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=vgdr}
 T {Dummy dropper and starved delay
@@ -322,7 +305,4 @@ N 3800 -310 3880 -310 {}
 C {devices/lab_pin.sym} 3880 -310 0 1 {name=l78 lab=REP}
 T {long NMOS into C3, a delay
 that follows the logic corners} 3380 -170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3980 -200 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3980 -230 0 1 {name=l79 lab=x}
-C {devices/lab_pin.sym} 3980 -170 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1720 -310 0 1 {name=l81 lab=x}

@@ -286,3 +286,34 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
 - Fix: both loads are nfet gates (1.3/1.3 and 2.7/2.7 um), so the replica follows only the
   transistors. The landing now spreads from 1.082 to 1.091 V over the four corners at 15 and
   30 pF, and the replica's delay no longer depends on the passives' corner.
+
+## 35. Midpoint offset traded against its delay
+
+- Symptom: sigma of the offset 3.22 mV at ss_cold against 3 mV (``cmp_block``, 20 samples).
+- Cause: the low-threshold PMOS loads and mirrors (8/0.6 um) carry the kit's largest
+  mismatch coefficient and give about two thirds of the offset.
+- Tried: all four at 12/0.9 um, the same W/L with 2.25 times the area. Sigma fell to 2.67 mV
+  at ss_cold, but t_dm rose from 0.53 to 0.70 ns there, which the replica would have to
+  absorb twice and which shrinks the C1 window. Not kept; the row ``midpoint_offset`` stays
+  listed with 3.22 mV. Offset storage while the output regulates is the remedy left.
+
+## 36. Light-load regulation lost at fast and hot
+
+- Symptom: at the crossings ff, 85 C (1.71 and 1.95 V) the output at 10 uA sits 219 and
+  439 mV above its 1.4 V setting (``ota_block``), the held current at 10 uA is 98 uA high
+  (``hold_sweep``), and the down-hop lands at 0.88 V or never reaches the midpoint
+  (``downhop``, 15 and 30 pF). Every block passes at the four corners of the specification.
+- Cause: the low-threshold pass device and the 32 um low-threshold GA follower leak at
+  85 C on the fast corner. The amplifier's pull-up on DRV is a 1:9 copy of its input branch
+  (about 3 uA), which the follower's 2.5 uA of leakage from G outweighs, and the pass device
+  needs G within about 0.1 V of VDD at 10 uA, where that pull-up leaves saturation.
+- Tried, on netlist copies at ff_hot: a switch that opens the follower's drain outside the
+  hop (offset 38 and 52 mV at 1.4 V); with it, a bleeder on VOUT that mirrors the leakage of
+  a 1/16 copy of the pass device 24 times (34 to 39 uA at ff_hot, 0.25 uA at tt; offset 27
+  and 36 mV at 1.4 V); the same bleeder at 96 times (134 and 156 uA at ff_hot, 1 uA at tt;
+  offset 14 and 19 mV, landing 1.07 to 1.09 V). In every case the held gate, sampled at
+  1.4 V, passes more than the load at 1.1 V once the drain sees 0.3 V more, so the output
+  creeps 45 mV during the hold and rises to about 1.2 V after the loop closes (``downhop``
+  50 ns error 91 to 100 mV at 15 pF). None was kept. An amplifier output
+  that reaches VDD (a pull-up that stays saturated within 0.1 V of the rail) is the remedy
+  left; the crossing stands in ``signoff/pending``.
