@@ -543,10 +543,10 @@ proc draw_replica_delay {} {
         {pfet    2    0.15 1 net18 x     VDD  VDD} \
         {pfet    2    0.15 1 x     FIRE  VDD  VDD} \
         [list group nfet 0.42 0.35 $units grep VSS] \
-        {nfet    1.3  1.3  1 VSS   x     VSS  VSS} \
+        {nfet    0.8  0.8  1 VSS   x     VSS  VSS} \
         {nfet    1    0.15 1 net18 x     VSS  VSS} \
         {nfet    0.84 1    1 net19 net18 VSS  VSS} \
-        {nfet    2.7  2.7  1 VSS   net19 VSS  VSS} \
+        {nfet    2.2  2.2  1 VSS   net19 VSS  VSS} \
         {pfet    1    0.15 1 net19 net18 VDD  VDD} \
         {pfet    2    0.15 1 REP   net19 VDD  VDD} \
         {nfet    1    0.15 1 REP   net19 VSS  VSS} \
