@@ -675,7 +675,7 @@ proc draw_ad_replica {} {
     set y_ring [expr {$ay + $y_top + 1.7 - 0.205}]
     via_m1_m2 $x_s $y_ring
     m3_drop $x_s $y_ring $y_vss_top [list $y_ring $y_vss_top]
-    set x_s [expr {$dx + [lindex $places 7 0] + 1.0}]
+    set x_s [expr {$dx + [lindex $places 7 0] - 1.0}]
     set y_ring [expr {$ay + $y_bot - 1.0 + 0.205}]
     via_m1_m2 $x_s $y_ring
     m3_drop $x_s $y_ring $y_VSS [list $y_ring $y_VSS]
