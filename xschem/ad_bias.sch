@@ -14,14 +14,15 @@ C {devices/opin.sym} -200 -200 0 0 {name=p4 lab=IBN sim_pinnumber=4}
 C {devices/opin.sym} -200 -170 0 0 {name=p5 lab=IBP sim_pinnumber=5}
 T {NMOS reference
 ----------------------------------------} 140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN1 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSS}
-T {10 uA at 2.5 uA/um, the same
-density as IBN} 140 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -100 0 0 {name=MN2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16/4 and 8/4, 2:1 on 4 um so the
+IBIAS mirror adds about 1% to the
+dropper current's spread} 140 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -100 0 0 {name=MN2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -130 0 1 {name=l5 lab=IBP}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 560 -70 0 1 {name=l7 lab=VSS}

@@ -174,7 +174,11 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
   spread to 3.2% but moved every block's bias by up to 35%, because the other blocks mirror
   those diodes with 1 um devices (the dropper current fell from 1.42 to 0.94 mA and ``iq``
   from 151 to 124 uA).
-- Fix: not made. The row ``dropper_spread`` stays listed.
+- Fix, in part: the IBIAS mirror inside the bias cell (MN1 and MN2, which no other block
+  copies) at 16/4 and 8/4 um. The spread fell from 4.5% to 3.6% at tt and from 4.9% to 3.85%
+  at ss_cold (``dropper_block``, 20 samples, driver and dropper drawn). The IBP diode and its
+  copy stay at 4/1 um, because every block mirrors that line with 1 um devices, and they
+  give most of the rest. The row ``dropper_spread`` stays listed.
 
 ## 22. Timer tripped before C2 crossed C1
 
