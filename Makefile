@@ -98,7 +98,7 @@ build/rtl:
 # drawn core: Magic script to GDS in build/layout, pictures in doc/
 # ----------------------------------------------------------------------------
 
-DRAWN_CELLS := ad_dropper ad_driver
+DRAWN_CELLS := ad_dropper ad_driver ad_timer
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN_CELLS:%=build/layout/%.gds)

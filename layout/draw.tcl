@@ -487,6 +487,176 @@ proc draw_ad_driver {} {
 }
 
 # ----------------------------------------------------------------------------
+# ad_timer
+# ----------------------------------------------------------------------------
+
+# MIM units of one net each on a bottom plate of their own, placed side by
+# side from x along one top edge; each entry is {top bottom w l}
+proc mim_singles {x y_top entries track_y} {
+    set fingers {}
+    foreach entry $entries {
+        lassign $entry top bottom w l
+        set xr [mim_row $x [expr {$y_top - $l}] $w $l 1 $top $bottom $track_y]
+        lappend fingers [list $top [expr {$xr-0.35}]] [list $bottom [expr {$x+0.16}]]
+        set x [expr {$xr + 3.0}]
+    }
+    return [list $fingers $x]
+}
+
+# x span of each device that row_cell places, with its nets, for wiring
+# that joins the row from outside
+proc row_spans {devices} {
+    global sd_len
+    set x 1.45
+    set well ""
+    set spans {}
+    foreach dev $devices {
+        lassign $dev kind w l nf drain gate source body
+        set this_well [expr {[string match p* $kind] ? "n $body" : "p $body"}]
+        if {$this_well ne $well} {
+            if {$well ne ""} { set x [expr {$x + 2.8}] }
+            set well $this_well
+        }
+        set xend [expr {$x + ($nf+1)*$sd_len + $nf*$l}]
+        lappend spans [list [expr {$x - 0.6}] [expr {$xend + 0.2}] [list $drain $gate $source]]
+        set x [expr {$xend + 1.25}]
+    }
+    return $spans
+}
+
+# The switched sources and their steering switches stand as interleaved
+# groups in the middle of the row, the comparator's pair and mirrors as
+# centre-symmetric groups beside them. C1 and C2 share one common-centroid
+# row of MIM units with a dummy at each end whose plates both sit on VSS.
+proc draw_ad_timer {} {
+    global track_pitch
+    file delete -force ad_timer.mag
+    load ad_timer
+    set devices {
+        {nfet 0.84 0.15 1 C1    FIREB VSS  VSS}
+        {nfet 0.84 0.15 1 C1    REPB  VSS  VSS}
+        {nfet 2    0.15 1 Y1    K1    C1   VSS}
+        {nfet 2    0.15 1 Y1    J1    VSS  VSS}
+        {nfet 2    0.15 1 Y2    J2    VSS  VSS}
+        {nfet 2    0.15 1 Y2    K2    C2   VSS}
+        {nfet 1    0.15 1 C2    K1    C2   VSS}
+        {nfet 0.84 0.15 1 C2    MIDB  VSS  VSS}
+        {nfet 0.84 0.15 1 C2    FIREB VSS  VSS}
+        {pfet 4    0.15 1 S1    FIREB VDD  VDD}
+        {pfet 4    0.15 1 S2    FIREB VDD  VDD}
+        {pfet 4    0.15 1 S2    FIREB VDD  VDD}
+        {pfet 4    0.15 1 S1    FIREB VDD  VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
+        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
+        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
+        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
+        {pfet 2    0.15 1 TAIL  FIREB VDD  VDD}
+        {pfet 2    0.15 1 PD    PD    VDD  VDD}
+        {pfet 2.6  0.15 1 X     PD    VDD  VDD}
+        {pfet 0.42 0.15 1 X     FIRE  VDD  VDD}
+        {pfet 2    0.15 1 CMP   X     VDD  VDD}
+        {nfet 0.42 0.15 1 CMP   X     VSS  VSS}
+        {nfet 4    0.3  1 X     DA    VSS  VSS}
+        {nfet 2    0.3  1 DA    DA    VSS  VSS}
+        {nfet 2    0.3  1 DB    DB    VSS  VSS}
+        {nfet 4    0.3  1 PD    DB    VSS  VSS}
+        {nfet 1.5  0.15 1 QB    CMP   SN   VSS}
+        {nfet 1.5  0.15 1 SN    MIDD  QN   VSS}
+        {nfet 0.84 0.15 1 QB    MAX   QN   VSS}
+        {nfet 0.42 0.15 1 QB    TRIP  QN   VSS}
+        {nfet 2    0.15 1 QN    FIRE  VSS  VSS}
+        {nfet 1.5  0.15 1 TRIP  QB    VSS  VSS}
+        {pfet 3    0.15 1 TRIP  QB    VDD  VDD}
+        {pfet 0.42 0.15 1 QB    TRIP  VDD  VDD}
+        {pfet 0.84 0.15 1 QB    FIRE  VDD  VDD}
+        {pfet 0.84 0.15 1 MAX   MAXB  VDD  VDD}
+        {pfet 1    1    1 MAXB  IBP   VDD  VDD}
+        {pfet 5    1    1 RAMP  IBP   S3   VDD}
+        {pfet 0.42 0.15 1 S3    FIREB VDD  VDD}
+        {nfet 0.42 0.15 1 RAMP  FIREB VSS  VSS}
+        {nfet 0.42 0.15 1 RAMP  REPB  VSS  VSS}
+        {nfet 0.42 1    1 MAXB  RAMP  VSS  VSS}
+        {nfet 0.42 0.15 1 MAX   MAXB  VSS  VSS}
+        {nfet 0.42 0.15 1 J2    K2    VSS  VSS}
+        {nfet 0.42 0.15 1 J1    K1    VSS  VSS}
+        {nfet 0.42 0.15 1 K2    FIREB VSS  VSS}
+        {nfet 0.42 0.15 1 K2    MIDB  VSS  VSS}
+        {nfet 0.42 0.15 1 K1    MID   VSS  VSS}
+        {nfet 0.42 0.15 1 K1    REPB  VSS  VSS}
+        {nfet 0.42 0.15 1 MIDD  MIDB  VSS  VSS}
+        {nfet 0.42 0.15 1 MIDB  MID   VSS  VSS}
+        {nfet 0.42 0.15 1 REPB  REP   VSS  VSS}
+        {nfet 0.42 0.15 1 FIREB FIRE  VSS  VSS}
+        {pfet 0.84 0.15 1 FIREB FIRE  VDD  VDD}
+        {pfet 0.84 0.15 1 REPB  REP   VDD  VDD}
+        {pfet 0.84 0.15 1 MIDB  MID   VDD  VDD}
+        {pfet 0.84 0.15 1 MIDD  MIDB  VDD  VDD}
+        {pfet 1.68 0.15 1 k1_p  REPB  VDD  VDD}
+        {pfet 1.68 0.15 1 K1    MID   k1_p VDD}
+        {pfet 1.68 0.15 1 k2_p  MIDB  VDD  VDD}
+        {pfet 1.68 0.15 1 K2    FIREB k2_p VDD}
+        {pfet 0.84 0.15 1 J1    K1    VDD  VDD}
+        {pfet 0.84 0.15 1 J2    K2    VDD  VDD}
+    }
+
+    # C1 and C2 float once their ramps stop, so their tracks run last, each
+    # between quiet rails, with the switching nets at the far side
+    set tracks {TRIP FIRE REP MID FIREB REPB MIDB MIDD k1_p K1 k2_p K2 J1 J2
+                SN QN QB CMP X PD DA DB TAIL S3 RAMP IBN MAXB MAX S1 S2 Y1 Y2
+                IBP VDD C1 VSS C2}
+    lassign [row_cell $devices $tracks] track_y xmax ytop
+
+    # capacitors below the channel
+    set y_top [expr {-1.3 - $track_pitch*[llength $tracks] - 2.0}]
+    set fingers [mim_pattern 1.0 [expr {$y_top - 4.8}] 4.8 4.8 DABBAABBAD \
+        {A C1 B C2 D VSS} VSS $track_y]
+    set x [expr {1.0 + 10*4.8 + 9*1.0 + 3.0}]
+    lassign [mim_singles $x $y_top {{IBP FIREB 4.8 4.8} {RAMP VSS 4.8 4.8} {IBP VDD 22 22}} \
+        $track_y] more x
+    lappend fingers {*}$more
+    set xmax [expr {max($xmax, $x)}]
+
+    # each cap's track runs from its via to the nearest device on its net
+    set spans [row_spans $devices]
+    foreach finger $fingers {
+        lassign $finger net fx
+        set best ""
+        foreach span $spans {
+            lassign $span x0 x1 nets
+            if {[lsearch $nets $net] < 0} continue
+            set d [expr {min(abs($x0 - $fx), abs($x1 - $fx))}]
+            if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $x0 $x1] }
+        }
+        set y [dict get $track_y $net]
+        lassign $best - x0 x1
+        rect m2 [expr {min($fx, $x0) - 0.2}] [expr {$y-0.2}] [expr {max($fx, $x1)}] [expr {$y+0.2}]
+    }
+
+    # ports at the right end
+    foreach net {VDD VSS FIRE REP MID TRIP IBN IBP} {
+        set y [dict get $track_y $net]
+        set x0 [expr {$xmax - 1.0}]
+        set last 0.8
+        foreach span $spans {
+            if {[lsearch [lindex $span 2] $net] >= 0} { set last [expr {max($last, [lindex $span 0])}] }
+        }
+        if {$last > 0.8} { set x0 $last }
+        if {$net in {VDD VSS}} { set x0 0.8 }
+        rect m2 $x0 [expr {$y-0.2}] $xmax [expr {$y+0.2}]
+        pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+    }
+    finish ad_timer
+}
+
+# ----------------------------------------------------------------------------
 # cells
 # ----------------------------------------------------------------------------
 

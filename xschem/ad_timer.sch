@@ -119,13 +119,11 @@ N 200 730 200 700 {}
 N 320 730 320 700 {}
 N 500 730 500 700 {}
 N 620 730 620 700 {}
-N 720 730 720 700 {}
 N -40 700 80 700 {}
 N 80 700 200 700 {}
 N 200 700 320 700 {}
 N 320 700 500 700 {}
 N 500 700 620 700 {}
-N 620 700 720 700 {}
 N 20 630 20 700 {}
 N 960 730 960 700 {}
 N 1080 730 1080 700 {}
@@ -133,13 +131,11 @@ N 1200 730 1200 700 {}
 N 1320 730 1320 700 {}
 N 1500 730 1500 700 {}
 N 1620 730 1620 700 {}
-N 1720 730 1720 700 {}
 N 960 700 1080 700 {}
 N 1080 700 1200 700 {}
 N 1200 700 1320 700 {}
 N 1320 700 1500 700 {}
 N 1500 700 1620 700 {}
-N 1620 700 1720 700 {}
 N 1020 630 1020 700 {}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -200 -270 0 0 {name=p2 lab=VSS sim_pinnumber=2}
@@ -179,7 +175,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=C1C model=cap_mim_m3_1 W=4.8
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 760 0 0 {name=C1D model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 760 0 0 {name=MR1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 760 0 0 {name=MR1B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 720 760 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MW2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MS2 L=1 W=23.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MK2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -190,7 +185,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 760 0 0 {name=C2C model=cap_mim_m3_1 W=4.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 760 0 0 {name=C2D model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 760 0 0 {name=MR2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 760 0 0 {name=MR2B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1720 760 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 600 0 0 {name=MKD2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 500 0 0 {name=CK model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 500 0 0 {name=CB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
@@ -204,7 +198,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 1340 0 0 {name=MOB L=0.3 W=4 nf=1 mult=1 ad="
 C {sky130_fd_pr/pfet_01v8.sym} 760 1200 0 0 {name=MPD L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1200 0 0 {name=MPX L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=MXR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 640 1460 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MPCP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=MNCP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MPQR L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -336,7 +329,6 @@ C {devices/lab_pin.sym} 500 760 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 620 790 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 580 760 0 0 {name=l110 lab=REPB}
 C {devices/lab_pin.sym} 620 760 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 720 790 0 1 {name=l112 lab=VSS}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l114 lab=FIREB}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l115 lab=VDD}
@@ -357,7 +349,6 @@ C {devices/lab_pin.sym} 1500 760 0 1 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 1620 790 0 1 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 1580 760 0 0 {name=l131 lab=MIDB}
 C {devices/lab_pin.sym} 1620 760 0 1 {name=l132 lab=VSS}
-C {devices/lab_pin.sym} 1720 790 0 1 {name=l133 lab=VSS}
 C {devices/lab_pin.sym} 2780 570 0 1 {name=l134 lab=C2}
 C {devices/lab_pin.sym} 2780 630 0 1 {name=l135 lab=C2}
 C {devices/lab_pin.sym} 2740 600 0 0 {name=l136 lab=K1}
@@ -392,8 +383,6 @@ C {devices/lab_pin.sym} 420 1070 0 1 {name=l164 lab=VDD}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l165 lab=X}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l166 lab=FIRE}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l167 lab=VDD}
-C {devices/lab_pin.sym} 640 1430 0 1 {name=l168 lab=X}
-C {devices/lab_pin.sym} 640 1490 0 1 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l170 lab=VDD}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l171 lab=VDD}
 C {devices/lab_pin.sym} 1020 1330 0 1 {name=l172 lab=VSS}
