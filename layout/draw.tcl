@@ -524,15 +524,53 @@ proc row_spans {devices} {
     return $spans
 }
 
-# The switched sources and their steering switches stand as interleaved
-# groups in the middle of the row, the comparator's pair and mirrors as
-# centre-symmetric groups beside them. C1 and C2 share one common-centroid
-# row of MIM units with a dummy at each end whose plates both sit on VSS.
+# Left to right: the maximum on-time ramp, the set stack and latch, the
+# comparator, the switched sources, their steering switches and the input
+# logic, so that every fast net stays short. The sources and their switches
+# stand as interleaved groups and the comparator's pair and mirrors as
+# centre-symmetric groups. C1 and C2 share one common-centroid row of MIM
+# units under the pair and the switches, with a dummy at each end whose
+# plates both sit on VSS.
 proc draw_ad_timer {} {
     global track_pitch
     file delete -force ad_timer.mag
     load ad_timer
     set devices {
+        {nfet 0.84 0.15 1 QB    MAX   QN   VSS}
+        {nfet 0.42 0.15 1 QB    TRIP  QN   VSS}
+        {nfet 2    0.15 1 QN    FIRE  VSS  VSS}
+        {nfet 1.5  0.15 1 SN    MIDD  QN   VSS}
+        {nfet 1.5  0.15 1 QB    CMP   SN   VSS}
+        {nfet 1.5  0.15 1 TRIP  QB    VSS  VSS}
+        {pfet 3    0.15 1 TRIP  QB    VDD  VDD}
+        {pfet 0.42 0.15 1 QB    TRIP  VDD  VDD}
+        {pfet 0.84 0.15 1 QB    FIRE  VDD  VDD}
+        {pfet 2    0.15 1 CMP   X     VDD  VDD}
+        {pfet 0.42 0.15 1 X     FIRE  VDD  VDD}
+        {pfet 2.6  0.15 1 X     PD    VDD  VDD}
+        {pfet 2    0.15 1 PD    PD    VDD  VDD}
+        {nfet 0.42 0.15 1 CMP   X     VSS  VSS}
+        {nfet 4    0.3  1 X     DA    VSS  VSS}
+        {nfet 2    0.3  1 DA    DA    VSS  VSS}
+        {nfet 2    0.3  1 DB    DB    VSS  VSS}
+        {nfet 4    0.3  1 PD    DB    VSS  VSS}
+        {pfet 2    0.15 1 TAIL  FIREB VDD  VDD}
+        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
+        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
+        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
+        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
+        {pfet 4    0.15 1 S1    FIREB VDD  VDD}
+        {pfet 4    0.15 1 S2    FIREB VDD  VDD}
+        {pfet 4    0.15 1 S2    FIREB VDD  VDD}
+        {pfet 4    0.15 1 S1    FIREB VDD  VDD}
         {nfet 0.84 0.15 1 C1    FIREB VSS  VSS}
         {nfet 0.84 0.15 1 C1    REPB  VSS  VSS}
         {nfet 2    0.15 1 Y1    K1    C1   VSS}
@@ -542,55 +580,12 @@ proc draw_ad_timer {} {
         {nfet 1    0.15 1 C2    K1    C2   VSS}
         {nfet 0.84 0.15 1 C2    MIDB  VSS  VSS}
         {nfet 0.84 0.15 1 C2    FIREB VSS  VSS}
-        {pfet 4    0.15 1 S1    FIREB VDD  VDD}
-        {pfet 4    0.15 1 S2    FIREB VDD  VDD}
-        {pfet 4    0.15 1 S2    FIREB VDD  VDD}
-        {pfet 4    0.15 1 S1    FIREB VDD  VDD}
-        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
-        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
-        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
-        {pfet 5.5   1   1 Y1    IBP   S1   VDD}
-        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
-        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
-        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
-        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
-        {pfet 2    0.15 1 TAIL  FIREB VDD  VDD}
-        {pfet 2    0.15 1 PD    PD    VDD  VDD}
-        {pfet 2.6  0.15 1 X     PD    VDD  VDD}
-        {pfet 0.42 0.15 1 X     FIRE  VDD  VDD}
-        {pfet 2    0.15 1 CMP   X     VDD  VDD}
-        {nfet 0.42 0.15 1 CMP   X     VSS  VSS}
-        {nfet 4    0.3  1 X     DA    VSS  VSS}
-        {nfet 2    0.3  1 DA    DA    VSS  VSS}
-        {nfet 2    0.3  1 DB    DB    VSS  VSS}
-        {nfet 4    0.3  1 PD    DB    VSS  VSS}
-        {nfet 1.5  0.15 1 QB    CMP   SN   VSS}
-        {nfet 1.5  0.15 1 SN    MIDD  QN   VSS}
-        {nfet 0.84 0.15 1 QB    MAX   QN   VSS}
-        {nfet 0.42 0.15 1 QB    TRIP  QN   VSS}
-        {nfet 2    0.15 1 QN    FIRE  VSS  VSS}
-        {nfet 1.5  0.15 1 TRIP  QB    VSS  VSS}
-        {pfet 3    0.15 1 TRIP  QB    VDD  VDD}
-        {pfet 0.42 0.15 1 QB    TRIP  VDD  VDD}
-        {pfet 0.84 0.15 1 QB    FIRE  VDD  VDD}
-        {pfet 0.84 0.15 1 MAX   MAXB  VDD  VDD}
-        {pfet 1    1    1 MAXB  IBP   VDD  VDD}
-        {pfet 5    1    1 RAMP  IBP   S3   VDD}
-        {pfet 0.42 0.15 1 S3    FIREB VDD  VDD}
-        {nfet 0.42 0.15 1 RAMP  FIREB VSS  VSS}
-        {nfet 0.42 0.15 1 RAMP  REPB  VSS  VSS}
-        {nfet 0.42 1    1 MAXB  RAMP  VSS  VSS}
-        {nfet 0.42 0.15 1 MAX   MAXB  VSS  VSS}
-        {nfet 0.42 0.15 1 J2    K2    VSS  VSS}
         {nfet 0.42 0.15 1 J1    K1    VSS  VSS}
-        {nfet 0.42 0.15 1 K2    FIREB VSS  VSS}
-        {nfet 0.42 0.15 1 K2    MIDB  VSS  VSS}
-        {nfet 0.42 0.15 1 K1    MID   VSS  VSS}
+        {nfet 0.42 0.15 1 J2    K2    VSS  VSS}
         {nfet 0.42 0.15 1 K1    REPB  VSS  VSS}
+        {nfet 0.42 0.15 1 K1    MID   VSS  VSS}
+        {nfet 0.42 0.15 1 K2    MIDB  VSS  VSS}
+        {nfet 0.42 0.15 1 K2    FIREB VSS  VSS}
         {nfet 0.42 0.15 1 MIDD  MIDB  VSS  VSS}
         {nfet 0.42 0.15 1 MIDB  MID   VSS  VSS}
         {nfet 0.42 0.15 1 REPB  REP   VSS  VSS}
@@ -605,27 +600,54 @@ proc draw_ad_timer {} {
         {pfet 1.68 0.15 1 K2    FIREB k2_p VDD}
         {pfet 0.84 0.15 1 J1    K1    VDD  VDD}
         {pfet 0.84 0.15 1 J2    K2    VDD  VDD}
+        {pfet 0.42 0.15 1 S3    FIREB VDD  VDD}
+        {pfet 5    1    1 RAMP  IBP   S3   VDD}
+        {pfet 1    1    1 MAXB  IBP   VDD  VDD}
+        {pfet 0.84 0.15 1 MAX   MAXB  VDD  VDD}
+        {nfet 0.42 0.15 1 MAX   MAXB  VSS  VSS}
+        {nfet 0.42 1    1 MAXB  RAMP  VSS  VSS}
+        {nfet 0.42 0.15 1 RAMP  REPB  VSS  VSS}
+        {nfet 0.42 0.15 1 RAMP  FIREB VSS  VSS}
     }
 
-    # C1 and C2 float once their ramps stop, so their tracks run last, each
-    # between quiet rails, with the switching nets at the far side
-    set tracks {TRIP FIRE REP MID FIREB REPB MIDB MIDD k1_p K1 k2_p K2 J1 J2
-                SN QN QB CMP X PD DA DB TAIL S3 RAMP IBN MAXB MAX S1 S2 Y1 Y2
+    # the comparator's and the latch's nets run nearest the devices; C1 and C2
+    # float once their ramps stop, so their tracks run last, each between
+    # quiet rails
+    set tracks {X PD DA DB CMP REPB MIDB K1 K2 J1 J2 FIREB TAIL QB SN QN TRIP
+                k1_p k2_p MIDD FIRE REP MID MAXB MAX RAMP S3 S1 S2 Y1 Y2 IBN
                 IBP VDD C1 VSS C2}
+    set pitch $track_pitch
+    set track_pitch 0.8
     lassign [row_cell $devices $tracks] track_y xmax ytop
+    set spans [row_spans $devices]
 
-    # capacitors below the channel
+    # capacitors below the channel: the C1 and C2 row centred under the
+    # devices on those nets, the ramp's unit under the ramp
+    set x_lo $xmax
+    set x_hi 0
+    foreach span $spans {
+        lassign $span x0 x1 nets
+        if {[lsearch $nets C1] >= 0 || [lsearch $nets C2] >= 0} {
+            set x_lo [expr {min($x_lo, $x0)}]
+            set x_hi [expr {max($x_hi, $x1)}]
+        }
+    }
+    set width [expr {10*4.8 + 9*1.0}]
+    set x_pattern [expr {($x_lo + $x_hi - $width)/2.0}]
     set y_top [expr {-1.3 - $track_pitch*[llength $tracks] - 2.0}]
-    set fingers [mim_pattern 1.0 [expr {$y_top - 4.8}] 4.8 4.8 DABBAABBAD \
+    set fingers [mim_pattern $x_pattern [expr {$y_top - 4.8}] 4.8 4.8 DABBAABBAD \
         {A C1 B C2 D VSS} VSS $track_y]
-    set x [expr {1.0 + 10*4.8 + 9*1.0 + 3.0}]
-    lassign [mim_singles $x $y_top {{IBP FIREB 4.8 4.8} {RAMP VSS 4.8 4.8} {IBP VDD 22 22}} \
-        $track_y] more x
+    lassign [mim_singles [expr {$x_pattern + $width + 3.0}] $y_top \
+        {{IBP FIREB 4.8 4.8} {IBP VDD 22 22}} $track_y] more x
+    lappend fingers {*}$more
+    foreach span $spans {
+        if {[lsearch [lindex $span 2] RAMP] >= 0} { set x_ramp [lindex $span 0] }
+    }
+    lassign [mim_singles [expr {max($x, $x_ramp - 4.8)}] $y_top {{RAMP VSS 4.8 4.8}} $track_y] more x
     lappend fingers {*}$more
     set xmax [expr {max($xmax, $x)}]
 
     # each cap's track runs from its via to the nearest device on its net
-    set spans [row_spans $devices]
     foreach finger $fingers {
         lassign $finger net fx
         set best ""
@@ -640,19 +662,35 @@ proc draw_ad_timer {} {
         rect m2 [expr {min($fx, $x0) - 0.2}] [expr {$y-0.2}] [expr {max($fx, $x1)}] [expr {$y+0.2}]
     }
 
-    # ports at the right end
+    # C2's track lies next to the MIM row and so carries more wiring
+    # capacitance; a stub on C1's track evens the two ramps
+    set y [dict get $track_y C1]
+    rect m2 [expr {$x_lo - 33.0}] [expr {$y-0.2}] [expr {$x_lo + 0.2}] [expr {$y+0.2}]
+
+    # ports at the nearer end of their devices, the rails across
     foreach net {VDD VSS FIRE REP MID TRIP IBN IBP} {
         set y [dict get $track_y $net]
-        set x0 [expr {$xmax - 1.0}]
+        set first $xmax
         set last 0.8
         foreach span $spans {
-            if {[lsearch [lindex $span 2] $net] >= 0} { set last [expr {max($last, [lindex $span 0])}] }
+            if {[lsearch [lindex $span 2] $net] >= 0} {
+                set first [expr {min($first, [lindex $span 1])}]
+                set last [expr {max($last, [lindex $span 0])}]
+            }
         }
-        if {$last > 0.8} { set x0 $last }
-        if {$net in {VDD VSS}} { set x0 0.8 }
-        rect m2 $x0 [expr {$y-0.2}] $xmax [expr {$y+0.2}]
-        pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+        if {$net in {VDD VSS}} {
+            rect m2 0.8 [expr {$y-0.2}] $xmax [expr {$y+0.2}]
+            pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+        } elseif {$net eq "TRIP"} {
+            rect m2 0.3 [expr {$y-0.2}] $first [expr {$y+0.2}]
+            pin $net m2 -0.2 [expr {$y-0.2}] 0.3 [expr {$y+0.2}]
+        } else {
+            if {$last == 0.8} { set last [expr {$xmax - 1.0}] }
+            rect m2 $last [expr {$y-0.2}] $xmax [expr {$y+0.2}]
+            pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
+        }
     }
+    set track_pitch $pitch
     finish ad_timer
 }
 
