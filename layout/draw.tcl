@@ -613,8 +613,8 @@ proc draw_ad_timer {} {
     # the comparator's and the latch's nets run nearest the devices; C1 and C2
     # float once their ramps stop, so their tracks run last, each between
     # quiet rails
-    set tracks {X PD DA DB CMP REPB MIDB K1 K2 J1 J2 FIREB TAIL QB SN QN TRIP
-                k1_p k2_p MIDD FIRE REP MID MAXB MAX RAMP S3 S1 S2 Y1 Y2 IBN
+    set tracks {X PD DA DB CMP MAXB RAMP REPB MIDB K1 K2 J1 J2 FIREB TAIL QB
+                SN QN TRIP k1_p k2_p MIDD FIRE REP MID MAX S3 S1 S2 Y1 Y2 IBN
                 IBP VDD C1 VSS C2}
     set pitch $track_pitch
     set track_pitch 0.8
