@@ -29,7 +29,7 @@ set in [open $env(OUT).raw]
 set text [read $in]
 close $in
 regsub -all -line { M=([0-9]+)$} $text { mult=\1 m=\1} text
-regsub -all {a_(n?[0-9]+)_(n?[0-9]+)#} $text {n_\1_\2} text
+regsub -all {\m([aw])_(n?[0-9]+)_(n?[0-9]+)#} $text {n\1_\2_\3} text
 regsub -line "^\\.subckt $cell .*$" $text ".subckt $cell $env(PORTS)" text
 set out [open $env(OUT) w]
 puts -nonewline $out $text

@@ -321,3 +321,29 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
   50 ns error 91 to 100 mV at 15 pF). None was kept. An amplifier output
   that reaches VDD (a pull-up that stays saturated within 0.1 V of the rail) is the remedy
   left; the crossing stands in ``signoff/pending``.
+
+## 37. Replica's gate net joined to its delay row
+
+- Symptom: LVS found 29 nets in the drawn replica against 30 in the schematic, with grep
+  merged into the delay row's nets.
+- Cause: grep's metal3 drop to the delay row ran through the via stacks of the C2 and C3
+  top plates.
+- Fix: grep's track above the x and net19 tracks, and the delay loads placed under their
+  own nets (now nfet gates in the row).
+
+## 38. Drawn replica 0.5 to 0.7 ns slow
+
+- Symptom: with the replica drawn, the down-hop at 15 pF released 0.5 ns late at ss_hot and
+  ss_cold, with a C1 window of 0.17 ns (``downhop``, driver, replica and dropper extracted).
+- Cause: about 10 fF of wiring on x and 8 fF on net19, which the schematic's loads had been
+  trimmed without.
+- Fix: the delay loads cut to nfet gates of 0.8/0.8 and 2.2/2.2 um. A gate of 0.75 um
+  shorted VDD to VSS in the drawn row, so 0.8 um was taken.
+
+## 39. Metal3 spacing beside the driver's MIM bank and the dropper's D spine
+
+- Symptom: Magic and KLayout reported capm.2b, capm.11 and m3.2 errors in the drawn replica.
+- Cause: the FIRE run passed 0.96 um from the bank's bottom plate, and the VSS drop of the
+  delay row sat 0.2 um from the D spine once the row had shrunk.
+- Fix: the FIRE run moved to x = 63.9 um and the VSS drop into the gap left of the first
+  PMOS of the output inverter.
