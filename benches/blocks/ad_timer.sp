@@ -76,8 +76,8 @@ xw5    vddw5 0 firew5 repw5 midw5 tripw5 ibnw5 ibpw5 ad_timer
 ctw5   tripw5 0    30f
 
 * case nomid
-vfnomid   firenomid_src 0 pwl(0 0 1.0n 0 1.1n {vdd} 29.0n {vdd} 29.1n 0)
-vrnomid   repnomid_src  0 pwl(0 0 2.5n 0 2.6n {vdd} 21.2n {vdd} 21.3n 0)
+vfnomid   firenomid_src 0 pwl(0 0 1.0n 0 1.1n {vdd} 46.0n {vdd} 46.1n 0)
+vrnomid   repnomid_src  0 pwl(0 0 2.5n 0 2.6n {vdd} 38.2n {vdd} 38.3n 0)
 vmnomid   midnomid_src  0 0
 rfnomid   firenomid_src firenomid 1k
 rrnomid   repnomid_src  repnomid  1k
@@ -126,7 +126,7 @@ ctidle   tripidle 0    30f
 .control
 save v(half) v(midw0p5) v(tripw0p5) v(xw0p5.c1) v(xw0p5.c2) v(midw1) v(tripw1) v(xw1.c1) v(xw1.c2) v(midw2) v(tripw2) v(xw2.c1) v(xw2.c2) v(midw5) v(tripw5) v(xw5.c1) v(xw5.c2)
 + v(repnomid) v(tripnomid) v(tripearly) v(fireearly) v(tripidle) i(vsidle) i(vsw2)
-tran 2p 30n
+tran 2p 47n
 
 * trip delay beyond MID plus the window, and beyond the crossing of C2 and C1
 meas tran tm_w0p5 when v(midw0p5)=v(half) rise=1
