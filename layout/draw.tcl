@@ -524,9 +524,9 @@ proc row_spans {devices} {
     return $spans
 }
 
-# Left to right: the maximum on-time ramp, the set stack and latch, the
-# comparator, the switched sources, their steering switches and the input
-# logic, so that every fast net stays short. The sources and their switches
+# Left to right: the set stack and latch, the comparator, the switched
+# sources, their steering switches, the input logic and the maximum on-time
+# ramp, so that every fast net stays short. The sources and their switches
 # stand as interleaved groups and the comparator's pair and mirrors as
 # centre-symmetric groups. C1 and C2 share one common-centroid row of MIM
 # units under the pair and the switches, with a dummy at each end whose
