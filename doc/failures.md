@@ -347,3 +347,48 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
   delay row sat 0.2 um from the D spine once the row had shrunk.
 - Fix: the FIRE run moved to x = 63.9 um and the VSS drop into the gap left of the first
   PMOS of the output inverter.
+
+## 40. Timer trip spread of 158 ps
+
+- Symptom: sigma of the trip instant 158 ps at tt and 178 ps at ss_cold against 60 ps
+  (``timer_ratio``, 20 samples).
+- Cause: the comparator's pair has its tail switched to VDD and its inputs near 0 V, so it
+  works in triode, and its gain per unit current is no better than its loads'. Every device
+  then moves the trip point about one for one, 9 to 15 ps for each mV at 100 mV/ns. Shifting
+  each gate by 5 mV in a run without mismatch and scaling by the kit's sigma(Vt) gave, at the
+  0.5 ns window, 77 ps from MLA, 59 from MOA and MPX, 58 from MLB, 49 from MPD and 39 to 43
+  from MOB, MA and MB; their root-sum-square is the measured 158 ps.
+- Tried, at tt (t_dt of 0.36 to 0.69 ns before): a tail limited to 2/0.5 um with a 30/0.3 um
+  pair and longer loads and mirrors, 107 ps but t_dt 1.32 to 1.80 ns; a five-transistor
+  stage and a gain stage, 55.5 ps at 2 ns but false trips at the 0.5 and 1 ns windows; a
+  saturated pair with 1:1 mirrors, 106 ps and t_dt 0.83 to 1.29 ns; the whole comparator
+  doubled in W and L, 109 ps and t_dt 1.07 to 1.78 ns; sources 1.3 times wider with a
+  doubled output inverter, 137 ps at tt with t_dt 26 to 47 ps longer, but 156 ps and a false
+  trip at ss_cold. None was kept, and the row ``timer_spread`` stays listed. An
+  offset-cancelled preamplifier is the remedy left.
+
+## 41. False trips at short windows
+
+- Symptom: the higher-gain comparator variants of note 40 tripped at the 0.5 and 1 ns windows
+  before C2 reached C1 (``timer_block``).
+- Cause: at REP both C1 and C2 start at 0 V, so the comparator starts balanced, and a stage
+  biased early reads that as a crossing and cannot recover before MIDD. The 1.3:1 mirror
+  ratio of the kept design holds X high there.
+- Fix: those variants were not kept.
+
+## 42. Drawn timer slower than its schematic
+
+- Symptom: the first drawing gave t_dt of 1 to 3 ns, growing with the window; after a
+  second placement t_dt is 0.34 to 1.01 ns at tt and 0.96 to 1.39 ns at ss_cold, against
+  0.35 to 0.68 and 0.56 to 1.01 ns on the schematic, and the maximum on-time is 17.6 ns at tt against
+  12.2 ns (``timer_block``, extracted capacitance). With it in the whole circuit the
+  landing at 15 pF rose to 1.106 V and at 30 pF fell to 1.075 V at tt, and the C1 window at
+  ss_cold fell to 0.46 ns (``downhop``).
+- Cause: C1 and C2 first ran on neighbouring tracks with 20 fF between them while C1 floats
+  after MID; then the minimum-size input inverters and the weak MAXB pull-up drive 20 to
+  70 fF of wiring along a 180 um row.
+- Fix, in part: C1 and C2 tracks placed between the rails and cut to length (2.2 fF between
+  them, a stub evening them to 49.5 and 49.9 fF), and the blocks reordered so REPB falls
+  from 49 to 21 fF, MAXB from 26 to 4.6 fF and RAMP from 51 to 13 fF. Larger input
+  inverters and a two-row placement are still to come, so the macro's testbenches keep the
+  timer's schematic.
