@@ -95,14 +95,14 @@ build/rtl:
 	mkdir -p $@
 
 # block benches and the down-hop at the crossings of process, temperature,
-# supply and passives, on the schematics (run outside CI)
+# supply and passives (run outside CI)
 CROSSINGS  := benches/crossings/crossings.toml
 .PHONY: crossings
 crossings: all
 	signoff sim $(CROSSINGS) dropper_block driver_block replica_block timer_block \
-	    cmp_block ota_block hold_sweep --schematic --samples 0 -j 2 --out build/crossings/blocks \
+	    cmp_block ota_block hold_sweep --samples 0 -j 4 --out build/crossings/blocks \
 	    | tee build/crossings.blocks.txt
-	signoff sim $(CROSSINGS) downhop --schematic --samples 0 --at cload=15p,30p --at iload=10u -j 2 \
+	signoff sim $(CROSSINGS) downhop --samples 0 --at cload=15p,30p --at iload=10u -j 4 \
 	    --out build/crossings/downhop | tee build/crossings.downhop.txt
 
 # ----------------------------------------------------------------------------

@@ -297,14 +297,48 @@ part of the macro.
 5. Drawn core
 =============
 
-The dropper and its reference stack are drawn in one array and sign off in
-``signoff/ad_dropper.toml`` (DRC, LVS, and the row ``sink_current`` on the extracted
-netlist, 1.31 to 1.33 mA). Every whole-circuit testbench simulates it extracted. The driver
-is drawn and passes DRC and LVS in ``signoff/ad_driver.toml``, but its row ``gate_rise`` misses
-drawn (0.458 ns at ss_cold against 0.3 ns), and it is kept out of the whole circuit until the
-replica is drawn alike. The replica and the timer are not drawn. The planted layout fault (a
-row of drain vias left out) is caught by LVS, and the planted circuit fault (the comparator's
-boost switch on VDD) by the row ``quiescent``.
+``layout/draw.tcl`` draws the four leaves that the specification names. Each signs off in
+a configuration of its own, with one row on the block alone, zero DRC errors in KLayout and
+Magic and an LVS match. The table gives what each run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 30 16
+
+   * - Leaf
+     - Drawing
+     - Row, drawn
+     - Verdict
+   * - ad_dropper
+     - 256 fingers and the 16 by 16 reference stack as one array of identical units, one
+       stage of the stack in the middle of each row, taps in every row, guard ring on S
+     - ``sink_current`` 1.31 to 1.33 mA against 1.2 to 1.5 mA
+     - SIGNOFF PASS
+   * - ad_driver
+     - one row over a metal2 channel, gate logic at the left with the NAND's PMOS and NMOS
+       side by side, the switch pair last, 18 pF of MIM below
+     - ``gate_rise`` 0.286 ns at ss_cold against 0.3 ns
+     - SIGNOFF PASS
+   * - ad_replica
+     - the drawn driver and dropper array placed whole, and a delay row whose loads are
+       nfet gates
+     - ``rep_delay`` 1.48 to 2.24 ns against 1.2 to 2.7 ns
+     - SIGNOFF PASS
+   * - ad_timer
+     - sources interleaved ABBAABBA, comparator centre-symmetric, C1 and C2 in one
+       common-centroid row DABBAABBAD with dummies
+     - ``timer_hold_without_mid`` 2 to 5 mV against 0.2 V
+     - SIGNOFF PASS
+
+Every whole-circuit testbench of ``signoff/autodrop.toml`` simulates the dropper, the driver
+and the replica extracted (capacitance only). ``make extract`` writes those netlists with
+Magic, with parallel fingers merged and ``mult`` set to the finger count so that the kit
+still scales each device's mismatch by its whole area; signoff checks each against the
+schematic. The timer is drawn but the macro keeps its schematic, because the drawn
+comparator path is slower (Design failures, section 42) and would shrink the C1 window at
+ss_cold below 0.5 ns. The planted layout fault, a row of drain vias left out of the
+dropper, is caught by LVS; the planted circuit fault, the comparator's boost switch tied
+on, by the row ``quiescent``.
 
 6. Crossings
 ============

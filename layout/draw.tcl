@@ -504,32 +504,35 @@ proc draw_ad_driver {} {
 # ad_replica
 # ----------------------------------------------------------------------------
 
-# Lower left and right x of each device that row_cell places, for parts
-# drawn beside the row
-proc row_places {devices} {
+# x span of each device that row_cell places, with its nets, for wiring
+# that joins the row from outside: the gate bus at the left to the end of
+# the diffusion
+proc row_spans {devices} {
     global sd_len
     set x 1.45
     set well ""
-    set places {}
+    set spans {}
     foreach dev $devices {
         if {[lindex $dev 0] eq "group"} {
-            lassign $dev - kind w l seq
-            set n [expr {([llength $seq] - 1) / 2}]
+            lassign $dev - kind w l seq gate body
+            set nf [expr {([llength $seq] - 1) / 2}]
+            set nets [lsort -unique [concat $seq [list $gate]]]
         } else {
-            lassign $dev kind w l n
+            lassign $dev kind w l nf drain gate source body
+            set nets [list $drain $gate $source]
         }
-        set body [lindex $dev end]
         set this_well [expr {[string match p* $kind] ? "n $body" : "p $body"}]
         if {$this_well ne $well} {
             if {$well ne ""} { set x [expr {$x + 2.8}] }
             set well $this_well
         }
-        set xend [expr {$x + ($n+1)*$sd_len + $n*$l}]
-        lappend places [list $x $xend]
+        set xend [expr {$x + ($nf+1)*$sd_len + $nf*$l}]
+        lappend spans [list [expr {$x - 0.6}] [expr {$xend + 0.2}] $nets]
         set x [expr {$xend + 1.25}]
     }
-    return $places
+    return $spans
 }
+
 
 # Starved discharge and output inverters in one row, each stage's PMOS and
 # NMOS in neighbouring segments so that x and net19 stay short. C2 and C3
@@ -553,7 +556,7 @@ proc draw_replica_delay {} {
     ]
     set tracks {VDD FIRE grep x net18 net19 REP VSS}
     lassign [row_cell $devices $tracks] track_y xmax ytop
-    set places [row_places $devices]
+    set places [row_spans $devices]
 
     paint_cuts
     save replica_delay
@@ -651,7 +654,7 @@ proc draw_ad_replica {} {
     m3_drop $x_r $y_spine_top [dict get $driver_y VGD] [list [dict get $driver_y VGD]]
 
     # grep: dropper G spine up to the G track and down to the delay row
-    set x_group [expr {$dx + [lindex $places 2 0] - 0.45}]
+    set x_group [expr {$dx + [lindex $places 2 0] + 0.15}]
     m3_drop $x_g $y_spine_top [dict get $driver_y G] [list [dict get $driver_y G]]
     m3_drop $x_g $y_spine_bot $y_grep [list $y_grep]
     rect m2 [expr {$x_g-0.2}] [expr {$y_grep-0.2}] [expr {$x_group+0.2}] [expr {$y_grep+0.2}]
@@ -675,14 +678,14 @@ proc draw_ad_replica {} {
     set y_ring [expr {$ay + $y_top + 1.7 - 0.205}]
     via_m1_m2 $x_s $y_ring
     m3_drop $x_s $y_ring $y_vss_top [list $y_ring $y_vss_top]
-    set x_s [expr {$dx + [lindex $places 7 0] - 1.0}]
+    set x_s [expr {$dx + [lindex $places 7 0] - 0.4}]
     set y_ring [expr {$ay + $y_bot - 1.0 + 0.205}]
     via_m1_m2 $x_s $y_ring
     m3_drop $x_s $y_ring $y_VSS [list $y_ring $y_VSS]
 
     # FIRE down the gap between the MIM bank and the dropper
     set x_f 63.9
-    set x_precharge [expr {$dx + [lindex $places 1 0] - 0.45}]
+    set x_precharge [expr {$dx + [lindex $places 1 0] + 0.15}]
     set y_fire_top [dict get $driver_y FIRE]
     m3_drop $x_f $y_fire_top $y_FIRE [list $y_fire_top $y_FIRE]
     rect m2 [expr {$x_f-0.2}] [expr {$y_FIRE-0.2}] [expr {$x_precharge+0.2}] [expr {$y_FIRE+0.2}]
@@ -692,7 +695,7 @@ proc draw_ad_replica {} {
         set y [dict get $driver_y $net]
         pin $net m2 $pin_x0 [expr {$y-0.2}] [expr {$pin_x0+0.5}] [expr {$y+0.2}]
     }
-    set x_rep [expr {$dx + [lindex $places end 1] - $sd_len/2.0}]
+    set x_rep [expr {$dx + [lindex $places end 1] - 0.2 - $sd_len/2.0}]
     pin REP m2 [expr {$x_rep-0.2}] [expr {$y_REP-0.2}] [expr {$x_rep+0.2}] [expr {$y_REP+0.2}]
     finish ad_replica
 }
@@ -714,26 +717,6 @@ proc mim_singles {x y_top entries track_y} {
     return [list $fingers $x]
 }
 
-# x span of each device that row_cell places, with its nets, for wiring
-# that joins the row from outside
-proc row_spans {devices} {
-    global sd_len
-    set x 1.45
-    set well ""
-    set spans {}
-    foreach dev $devices {
-        lassign $dev kind w l nf drain gate source body
-        set this_well [expr {[string match p* $kind] ? "n $body" : "p $body"}]
-        if {$this_well ne $well} {
-            if {$well ne ""} { set x [expr {$x + 2.8}] }
-            set well $this_well
-        }
-        set xend [expr {$x + ($nf+1)*$sd_len + $nf*$l}]
-        lappend spans [list [expr {$x - 0.6}] [expr {$xend + 0.2}] [list $drain $gate $source]]
-        set x [expr {$xend + 1.25}]
-    }
-    return $spans
-}
 
 # Left to right: the set stack and latch, the comparator, the switched
 # sources, their steering switches, the input logic and the maximum on-time

@@ -46,15 +46,15 @@ testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 
 | Leaf | Ports | Contents and figures |
 |---|---|---|
-| ad_bias | VDD VSS IBIAS IBN IBP | NMOS diode on IBIAS and two 5 uA branches that make the IBN and IBP lines |
+| ad_bias | VDD VSS IBIAS IBN IBP | NMOS mirror 16/4 to 8/4 um on IBIAS and two 5 uA branches that make the IBN and IBP lines |
 | ad_ladder | VDD VSS VREF SEL_LO VSET VMID | two strings of 28 res_high_po units, a transmission-gate mux on VSET, 5 pF on VMID |
 | ad_ota | VDD VSS INP INN G DRV FIRE TRIP IBN IADAPT HOP HOUT HFB ROUT RFB | NMOS pair with 1:10 mirrors, the phase switches, the 0.5 pF sample of G, complementary hold and restore followers whose outputs and inverting inputs are ports, and the join delay that makes HOP; 42 uA idle |
 | ad_pass | VDD VSS G DRV VOUT IADAPT HOP TRIP | pfet_01v8_lvt pass device of 42 fingers of 4 um, 20 of them on a gate held one Vsg above G during the hop, Cc 0.65 pF with Rz 44 kOhm, the 31 kOhm minimum load and a 1:84 adaptive-bias copy |
 | ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS pair 40/0.3 um, low-threshold loads 8/0.6 um, 175 uA more tail while FIRE is high; offset sigma 2.87 mV, t_dm 0.49 to 0.52 ns, 21.5 uA idle |
 | ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.5/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator, a two-gate trip path, a maximum on-time ramp (12.2 ns); trip spread sigma 158 ps |
-| ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain with a low-threshold transmission gate from the VGD rail, a TRIP pull-down, and the rail's 3.6 uA source with 18 pF; tau_ON 0.18 ns, tau_OFF 0.06 ns, VGD sag 8.3 mV |
+| ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, and the rail's 3.6 uA source with 18 pF; tau_ON 0.29 ns drawn at ss_cold |
 | ad_dropper | D G S R | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack on R (16 in series of 16 units); 1.30 mA at 1.1 V |
-| ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge and a trim capacitor C3 of 5 um |
+| ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.2/2.2 um, MOS rather than MIM so that t_rep follows the transistors |
 
 Two ports differ from the first plan. The amplifier and the pass device share no SENSE line,
 because the hold holds the pass gate on its sample rather than a sensed current, and the
@@ -62,16 +62,17 @@ midpoint comparator takes FIRE for its hop-only tail current.
 
 ### 1.2 Drawn core
 
-`layout/draw.tcl` (Magic) draws ad_dropper and ad_driver. The dropper's 256 fingers and its
-256 reference units are one array of identical fingers, 16 rows with one stage of the stack
-in the middle of each row between dropper fingers, substrate taps in every row and a guard
-ring. The driver stands in one row of devices over a channel of metal2 tracks, with its 18 pF
-of MIM below. Pictures are in `doc/layout_ad_dropper.png` and `doc/layout_ad_driver.png`
-(`make layout-png`). The dropper signs off in its own configuration (`signoff/ad_dropper.toml`,
-zero DRC errors, LVS match, 2056 um2) and is simulated extracted in every whole-circuit
-testbench. The driver is DRC- and LVS-clean in `signoff/ad_driver.toml` but stays schematic
-in the whole circuit until the replica, its timing copy, is drawn. The replica and the timer
-are not drawn yet.
+`layout/draw.tcl` (Magic) draws ad_dropper, ad_driver, ad_replica and ad_timer, and each
+signs off in a configuration of its own (`signoff/ad_*.toml`, zero DRC errors, LVS match, one
+row on the block). The dropper's 256 fingers and its 256 reference units are one array of
+identical fingers with taps in every row and a guard ring. The driver, the replica's delay
+row and the timer each stand in one row of devices over a channel of metal2 tracks. The
+replica places the drawn driver and dropper array whole, so its copies carry the same
+wiring. The timer's C1 and C2 units form one common-centroid row with dummies at its ends.
+`make extract` writes Magic netlists of the drawn cells with parallel fingers merged, and
+every whole-circuit testbench simulates the dropper, driver and replica from them
+(capacitance only). The timer keeps its schematic there, because its drawn comparator path
+is still slower than the schematic's. Pictures are in `doc/layout_*.png` (`make layout-png`).
 
 ## 2. Results
 
