@@ -392,3 +392,22 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
   from 49 to 21 fF, MAXB from 26 to 4.6 fF and RAMP from 51 to 13 fF. Larger input
   inverters and a two-row placement are still to come, so the macro's testbenches keep the
   timer's schematic.
+
+## 43. Up-hop at ss_hot and 5 mA settles in 369 ns
+
+- Symptom: 369 ns against 300 ns at ss_hot, 5 mA, 30 pF (``uphop``); the function run at
+  ss_hot counts the same up-hop as its one error.
+- Cause: not slewing, which ends about 20 ns after the request, but the loop's settling, one
+  exponential of about 107 ns. With the pass device in triode (gm 4.6 mS against gds
+  6.3 mS) its stage gain is 0.57, the gate carries about 2.6 pF, and the loop's crossover is
+  1.4 MHz with 27 dB of DC gain (``loop`` at ss_hot, 5 mA, 1.4 V). The adaptive tail cannot
+  add Gm there, because the 8/1 um pair already runs in strong inversion, and HOP is low
+  during an up-hop, so no hop-only boost acts.
+- Tried, on netlist copies at ss_hot: MA1 2 to 6 um (crossover 2.0 MHz, but VDDINT fell to
+  1.344 V and the phase margin at ff_cold to 43.9 deg); a wider NMOS output mirror and
+  cascode (DC gain +3.4 dB, crossover unchanged); a pair of 16/0.5 um on a 12.5 uA tail with
+  Rz of 59 kOhm, which met the up-hop at every corner (262 ns at ss_hot, 5 mA) but dropped
+  ``phase_margin_midload`` at ss_cold to 26.9 deg, because the added Gm also lands at 1 mA.
+  None was kept. A tail boost that only a pass device in triode switches on (a 2/0.35 um
+  low-threshold PMOS from VDDINT with its gate on G) gave a 2.54 MHz crossover and 55 deg at
+  the ss_cold midload point in AC runs, and is the remedy left.
