@@ -343,5 +343,116 @@ on, by the row ``quiescent``.
 6. Crossings
 ============
 
-The block benches were not run at the crossings of process, temperature, supply and
-passives in this round; the item stands in ``signoff/pending``.
+Each block's testbench and the whole-circuit down-hop were run once, outside CI, at eight
+crossings of the operating ranges beside the typical corner (``make crossings``, with the
+dropper, driver and replica extracted as in the macro's configuration, 10 uA). The table
+gives the process, supply, temperature and passives of each crossing and its main figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 11 10 10 10 10 10 10 12
+
+   * - Crossing
+     - Dropper at 1.1 V (mA)
+     - tau_ON (ns)
+     - t_dm (ns)
+     - t_dt at 2 ns (ns)
+     - Amplifier offset (mV)
+     - Held error at 10 uA (uA)
+     - Landing 15 / 30 pF (V)
+     - Result
+   * - tt, 1.80 V, 27 C
+     - 1.46
+     - 0.19
+     - 0.52
+     - 0.46
+     - 5.2
+     - -1.3
+     - 1.091 / 1.086
+     - reference
+   * - ss, 1.95 V, 85 C, high
+     - 1.47
+     - 0.20
+     - 0.56
+     - 0.50
+     - 8.8
+     - -1.9
+     - 1.088 / 1.081
+     - holds
+   * - ss, 1.95 V, -40 C, high
+     - 1.60
+     - 0.18
+     - 0.52
+     - 0.52
+     - 2.1
+     - -4.2
+     - 1.086 / 1.084
+     - holds
+   * - ff, 1.71 V, 85 C, low
+     - 1.39
+     - 0.19
+     - 0.49
+     - 0.41
+     - 219
+     - 97
+     - 0.904 / none
+     - fails
+   * - ff, 1.71 V, -40 C, low
+     - 1.51
+     - 0.17
+     - 0.48
+     - 0.41
+     - 2.9
+     - 0.2
+     - 1.098 / 1.091
+     - holds
+   * - ff, 1.95 V, 85 C, low
+     - 1.41
+     - 0.15
+     - 0.52
+     - 0.35
+     - 440
+     - 124
+     - 0.971 / none
+     - fails
+   * - ss, 1.71 V, -40 C, low
+     - 1.57
+     - 0.29
+     - 0.53
+     - 0.63
+     - -0.7
+     - 0.2
+     - 1.092 / 1.089
+     - holds
+   * - ff, 1.95 V, -40 C, high
+     - 1.53
+     - 0.13
+     - 0.48
+     - 0.37
+     - 5.9
+     - -2.9
+     - 1.090 / 1.085
+     - holds
+   * - ff, 1.71 V, 85 C, high
+     - 1.39
+     - 0.19
+     - 0.49
+     - 0.40
+     - 240
+     - 104
+     - 0.887 / 1.074
+     - fails
+
+Two findings came from these runs. With the replica's delay loaded by MIM capacitors, fast
+transistors against high passives ran the replica 290 ps slow; its loads are now nfet
+gates, and the replica's tracking figure moves by 3 ps between low and high passives at
+ff, 85 C (Design failures, section 34). At ff and 85 C the regulator loses its light-load
+level, by 219 to 440 mV at 1.4 V, and the down-hop lands far below 1.1 V or never
+reaches the midpoint; the cause is leakage of the low-threshold pass device and its GA
+follower against a weak pull-up on DRV, and the attempts so far are in Design failures,
+section 36. That crossing stands in ``signoff/pending`` as ``crossing_ff_hot``. At the
+other crossings every block keeps its function and every down-hop lands within 1.080 to
+1.100 V. The timer's 5 ns window reaches its maximum on-time at ff and 85 C; such a window
+needs about 60 pF and lies outside the range of C_L. The VGD rail sags 13.7 mV at
+ss, -40 C with low passives, above the 10 mV of the architecture; the dropper current
+there is 1.57 mA at 1.1 V, and the down-hop lands at 1.092 V.
