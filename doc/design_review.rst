@@ -229,62 +229,73 @@ netlists with the dropper extracted.
 4. Review of the first cut
 ==========================
 
-A review of the first cut found the faults below. Each names the run that now covers it.
-Block figures come from the block testbenches under ``signoff run``, whole-circuit figures
-from ``downhop`` and ``func`` in the same run, all on the schematic netlists with the dropper
-extracted.
+A review of the first cut found the faults below. Each gives its severity, the fix as built
+and the run that now covers it. Figures come from ``signoff run signoff/autodrop.toml``
+with the dropper, driver and replica extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 35 30
+   :widths: 5 25 10 30 30
 
    * - No.
      - Failing case
+     - Severity
      - Fix as built
      - Covered by, and what it shows
    * - C1
      - The midpoint comparator's offset, tens of millivolts, sets the landing.
+     - blocks landing_50ns
      - Pair 40/0.3 um, low-threshold loads and mirrors 8/0.6 um, NMOS mirror 3/0.7 um, 175 uA
        more tail while FIRE is high. It stays continuous-time.
      - Row ``midpoint_offset`` (``cmp_block``, 20 samples): 2.87 mV at tt, 3.22 mV at
-       ss_cold, against 3 mV; listed. Row ``midpoint_delay``: 0.48 to 0.53 ns against
-       0.40 ns; listed. The kick into VMID grew to 16 fC against 1 fC.
+       ss_cold, against 3 mV; listed after three attempts (Design failures, sections 16, 18
+       and 35). Row ``midpoint_delay``: 0.48 to 0.53 ns against 0.40 ns; listed. The kick
+       into VMID is 16 fC against 1 fC.
    * - C2
      - The dropper's gate level comes from one small diode, so the 30 pF discharge runs
        24.7 to 69.9 mV/ns over the samples.
+     - blocks downhop at 30 pF
      - The reference is a stack of 16 in series of 16 dropper units, drawn in the
-       dropper's own array; the dropper has 256 units of 0.42/0.35 um.
-     - Row ``dropper_spread`` (``dropper_block``, 20 samples): 4.9% at tt, 5.4% at ss_cold
-       from IBIAS, 1.8% on a fixed IBN line; listed, the rest is the bias cell's mirrors.
-       ``downhop``: every 30 pF hop within 7.71 ns at the nominal corners.
+       dropper's own array; the dropper has 256 units of 0.42/0.35 um; the bias cell's
+       IBIAS mirror is 16/4 and 8/4 um.
+     - Row ``dropper_spread`` (``dropper_block``, 20 samples): 3.6% at tt, 3.85% at
+       ss_cold from IBIAS; listed, the rest is the IBP line's 4/1 um mirror. ``downhop``:
+       every nominal 30 pF hop within 7.19 ns.
    * - C3
      - Fixed delays eat the fall to the midpoint: the C1 window is 0.07 ns at ss_cold.
-     - Timer with four 50 fF units for each capacitor, a two-gate trip path and a source
-       kick canceller; driver with a TRIP pull-down (tau_OFF 0.05 to 0.08 ns).
-     - ``downhop`` ``c1_window_ns`` at 15 pF: 0.61 ns or more at every corner. t_dt is
-       0.36 to 1.03 ns over corners and windows (``timer_block``), so tau_OFF + t_dm + t_dt
-       is above 1.0 ns at ss_cold and ss_hot. Row ``timer_spread``: 158 and 178 ps against
-       60 ps; listed.
+     - blocks downhop
+     - Timer with four 50 fF units for each capacitor and a two-gate trip path; driver with
+       a TRIP pull-down and a 24 um switch; replica loaded by nfet gates, so it follows the
+       transistors and not the MIM corner.
+     - ``downhop`` ``c1_window_ns`` at 15 pF: 0.53 ns or more at the nominal corners. t_dt
+       is 0.35 to 1.03 ns over corners and windows (``timer_block``), so tau_OFF + t_dm +
+       t_dt stays above 1.0 ns at ss_cold and ss_hot. Row ``timer_spread``: 157 and 176 ps
+       against 60 ps; listed (Design failures, section 40). Landing over the nominal corners
+       1.085 to 1.102 V, at 15 and 30 pF.
    * - C4
      - The held pass current is trimmed for light load and is 12% low at 5 mA.
+     - blocks heavy_landing, heavy_undershoot
      - The 20 switched fingers sit one Vsg above G during the hop, and the loop closes
        about 4 ns after TRIP at 5 mA. A sensed hold is not built.
      - ``hold_sweep`` at 10 uA, 100 uA, 1 mA and 5 mA at every corner; rows
-       ``held_current_heavy`` (-21% to +16%) and ``held_current_light`` (-4.4 uA at
+       ``held_current_heavy`` (-21.4% to +15.7%) and ``held_current_light`` (-4.6 uA at
        ff_cold) are listed.
    * - C5
      - At the join the pass gate jumps about +0.10 V and the output creeps 18 mV.
+     - degrades landing_50ns
      - Not fixed: the gate still jumps about +77 mV at the join (``func`` at tt).
-     - ``downhop`` ``v_release20_v`` and ``v50_err_mv``: 6.4 mV at 50 ns at tt, 30 pF,
-       inside the landing budget at the nominal corners.
+     - ``downhop`` ``v50_err_mv``: 13.1 mV at 15 pF and 0.8 mV at 30 pF at tt, 22.6 mV at
+       ss_hot, 15 pF, inside the landing budget at the nominal corners.
    * - C6
      - The sequencer's outputs reach the macro from ideal bridge edges.
+     - test gap
      - Each output goes through ``sky130_fd_sc_hd__buf_4``, the flow's port buffer
-       (``spice/ad_seq_io.spice``).
+       (``spice/ad_seq_io.spice``), and FIRE is distributed in the core by a buf_8.
      - Every whole-circuit testbench.
    * - C7
      - The lock's header named its source by file name and used a word that the project's
        files do not use.
+     - document
      - The locked limits are copied again, with the row ``hold_stability``.
      - ``signoff lock`` in every run.
 

@@ -77,57 +77,66 @@ is still slower than the schematic's. Pictures are in `doc/layout_*.png` (`make 
 ## 2. Results
 
 The table below gives every row of the specification's sign-off check, with its figure at
-the typical corner (tt, 1.8 V, 27 C) and its worst figure over the four corners and the
-mismatch samples. Every figure comes from `signoff run signoff/autodrop.toml` on the
-schematic netlists with the dropper extracted (capacitance only); none comes from the model,
-which is not built yet. Rows that miss stand in `signoff/pending` with their reasons.
+the typical corner (tt, 1.8 V, 27 C), its worst figure over the four corners and the
+mismatch samples, and its margin. Every figure comes from `signoff run
+signoff/autodrop.toml` with the dropper, driver and replica extracted (capacitance only)
+and the other blocks on their schematics; none comes from the model, which is not built
+yet. Rows that miss stand in `signoff/pending` with their reasons, and `doc/failures.md`
+keeps what was tried.
 
 | Row | Limit | tt figure | Worst figure | Testbench | Status |
 |---|---|---|---|---|---|
-| downhop | 10 ns or less | 4.11 ns (15 pF), 7.33 ns (30 pF) | 7.71 ns (ss_hot, 30 pF) | downhop | met, 2.3 ns margin |
-| landing_50ns | 33 mV or less, 10 mismatch samples | 5.1 mV (15 pF), 6.4 mV (30 pF) | 52.3 mV (ss_hot, 15 pF, sample 7); 1 of 80 samples beyond | downhop | missed |
-| undershoot | 1.067 V or more, 10 mismatch samples | 1.079 V (15 and 30 pF) | 1.043 V (ff_cold, 15 pF, sample 3); 21 of 80 below | downhop | missed |
-| uphop | 300 ns or less | 231 ns (10 uA), 194 ns (5 mA) | 369 ns (ss_hot, 5 mA) | uphop | missed at ss_hot, 5 mA |
-| phase_margin | 45 deg or more | 49.6 deg | 45.4 deg (ff_cold, 30 pF, 10 uA, 1.1 V) | loop | met, 0.4 deg margin |
-| headroom | 1.37 V or more | (row at ss only) | 1.3797 V (ss_cold) | dropout | met, 9.7 mV margin |
-| quiescent | 160 uA or less | 149.6 uA | (row at tt only) | iq | met, 10.4 uA margin |
+| downhop | 10 ns or less | 3.76 ns (15 pF), 6.99 ns (30 pF) | 7.19 ns (ss_hot, 30 pF) | downhop | met, 2.8 ns margin |
+| landing_50ns | 33 mV or less, 10 mismatch samples | 13.1 mV (15 pF), 0.8 mV (30 pF) | 59.0 mV (ss_hot, 15 pF, sample 9); 4 of 80 samples beyond | downhop | missed |
+| undershoot | 1.067 V or more, 10 mismatch samples | 1.091 V (15 pF), 1.086 V (30 pF) | 1.0669 V (ff_cold, 30 pF, sample 4); 1 of 80 below | downhop | missed by 0.1 mV |
+| uphop | 300 ns or less | 229 ns (10 uA), 193 ns (5 mA) | 368 ns (ss_hot, 5 mA) | uphop | missed at ss_hot, 5 mA |
+| phase_margin | 45 deg or more | 49.4 deg | 45.2 deg (ff_cold, 30 pF, 10 uA, 1.1 V) | loop | met, 0.2 deg margin |
+| headroom | 1.37 V or more | (row at ss only) | 1.3799 V (ss_hot) | dropout | met, 9.9 mV margin |
+| quiescent | 160 uA or less | 152.3 uA | (row at tt only) | iq | met, 7.7 uA margin |
 | model_agreement | 10 mV or less | not built | | model | pending |
 | function_typical | 0 errors | 0 | | func | met |
 | function | 0 errors | 0 | 1 (ss_hot, the 5 mA up-hop) | func | missed at ss_hot |
 | hold_stability | 45 deg or more | 72.7 deg | 72.4 deg (ff_cold) | hold_loops | met, 27 deg margin |
-| startup | 1.372 to 1.428 V | 1.405 V | 1.399 V (ss_cold) | startup | met |
+| startup | 1.372 to 1.428 V | 1.404 V | 1.399 V (lowest), 1.405 V (highest) | startup | met, 23 mV margin |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | setup_slack, hold_slack, route_violations | 0 ns or more, 0 | not built | | flow | pending |
-| downhop_fast (stretch) | 5 ns or less | 4.11 ns (15 pF), 7.33 ns (30 pF) | | downhop | missed at 30 pF |
-| landing_tight (stretch) | 15 mV or less | 21.5 mV (15 pF), 20.9 mV (30 pF) | | downhop | missed |
+| downhop_fast (stretch) | 5 ns or less | 3.76 ns (15 pF), 6.99 ns (30 pF) | | downhop | missed at 30 pF |
+| landing_tight (stretch) | 15 mV or less | 8.5 mV (15 pF), 13.9 mV (30 pF) | | downhop | met, 1.1 mV margin |
 
 The project keeps rows of its own, from a second review of the plan and from the review of
 the first cut. They are listed below in the same way.
 
 | Row | Limit | tt figure | Worst figure | Testbench | Status |
 |---|---|---|---|---|---|
-| heavy_landing | 33 mV or less at 5 mA | 29.5 mV | 89.0 mV (ss_hot) | func | missed at ss_hot |
-| heavy_undershoot | 1.067 V or more at 5 mA | 1.075 V | 1.016 V (ff_cold) | func | missed at ff_cold and ss_cold |
-| phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 74.7 deg | 47.3 deg (ss_cold, 1 mA, 30 pF) | loop | met, 2.3 deg margin |
-| reset_in_hold | 28 mV or less | 2.0 mV | 4.7 mV (ff_cold) | reset_hold | met |
+| heavy_landing | 33 mV or less at 5 mA | 29.2 mV | 88.3 mV (ss_hot) | func | missed at ss_hot |
+| heavy_undershoot | 1.067 V or more at 5 mA | 1.079 V | 1.025 V (ff_cold) | func | missed at ff_cold and ss_cold |
+| phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 74.4 deg | 45.9 deg (ss_cold, 1 mA, 30 pF) | loop | met, 0.9 deg margin |
+| reset_in_hold | 28 mV or less | 1.9 mV | 4.8 mV (ff_cold) | reset_hold | met, 23 mV margin |
 | midpoint_offset | sigma 3 mV or less, 20 samples | 2.87 mV | 3.22 mV (ss_cold) | cmp_block | missed at ss_cold |
 | midpoint_delay | 0.40 ns or less | 0.52 ns | 0.53 ns (ss_hot) | cmp_block | missed |
-| timer_spread | sigma 60 ps or less, 20 samples | 158 ps | 178 ps (ss_cold) | timer_ratio | missed |
-| dropper_spread | sigma/mean 3% or less, 20 samples | 4.9% | 5.4% (ss_cold) | dropper_block | missed |
-| held_current_heavy | within 2% at 5 mA | -7.4% | -21.3% (ff_cold) | hold_sweep | missed |
-| held_current_light | within 2 uA at 10 uA | -1.0 uA | -4.4 uA (ff_cold) | hold_sweep | missed at ff_cold |
+| timer_spread | sigma 60 ps or less, 20 samples | 157 ps | 176 ps (ss_cold) | timer_ratio | missed |
+| dropper_spread | sigma/mean 3% or less, 20 samples | 3.6% | 3.85% (ss_cold) | dropper_block | missed |
+| held_current_heavy | within 2% at 5 mA | -7.4% | -21.4% (ff_cold) | hold_sweep | missed |
+| held_current_light | within 2 uA at 10 uA | -1.3 uA | -4.6 uA (ff_cold) | hold_sweep | missed at ff_cold |
 
-The drawn blocks have configurations of their own, each with one row on the block alone.
+The drawn blocks have configurations of their own, each with one row on the block alone,
+simulated on the extracted block.
 
-| Configuration | Row | Limit | Figure | Status |
+| Configuration | Row | Limit | Figure, drawn | Verdict |
 |---|---|---|---|---|
-| ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.30 to 1.33 mA over the corners, drawn | SIGNOFF PASS |
-| ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.28 ns at tt, 0.458 ns at ss_cold, drawn | missed at ss_hot and ss_cold |
+| ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.31 to 1.33 mA over the corners | SIGNOFF PASS |
+| ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.286 ns at ss_cold, 14 ps margin | SIGNOFF PASS |
+| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.48 (ff_cold) to 2.24 ns (ss_hot) | SIGNOFF PASS |
+| ad_timer | timer_hold_without_mid | 0.2 V or less | 2 to 5 mV | SIGNOFF PASS |
 
-One whole-circuit down-hop takes 76 s of CPU with the dropper extracted (25 s with the
-schematic dropper), tt, one thread. A whole `signoff run signoff/autodrop.toml` took 31.5
-minutes on 8 cores.
+At the crossings of process, temperature, supply and passives (`make crossings`, outside
+CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 V, except at
+ff and 85 C, where the regulator loses its light-load level (`crossing_ff_hot` in
+`signoff/pending`). One whole-circuit down-hop at tt, 15 pF, takes 27 s of CPU on the
+schematic and 34 s with the dropper extracted and merged (103 s with Magic's flat
+extraction of its 512 fingers). The `signoff run` of `signoff/autodrop.toml` took 36 minutes
+on 4 cores.
 
 ## 3. Running it
 
@@ -160,9 +169,9 @@ The project needs the tools below. `.ci/run` checks them and installs the Python
 | SKY130 (sky130A) under `$PDK_ROOT` | devices, kit buffers and corners |
 
 `signoff run` ends with one verdict line on each configuration in `signoff/`. Only SIGNOFF
-PASS is signed off. Today `signoff/ad_dropper.toml` ends SIGNOFF PASS, and
-`signoff/autodrop.toml` and `signoff/ad_driver.toml` end SIGNOFF OPEN, because every item that
-fails is listed in `signoff/pending`.
+PASS is signed off. Today the four drawn blocks end SIGNOFF PASS in their own
+configurations, and `signoff/autodrop.toml` ends SIGNOFF OPEN, because every item that fails
+is listed in `signoff/pending`.
 
 ## 5. Documents
 

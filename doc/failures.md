@@ -4,6 +4,22 @@ Each note gives the symptom, its cause, the fix and the run that showed it. Runs
 "prototype" were plain ngspice transients of a SPICE draft of ad_ota and ad_pass at tt
 (1.8 V, 27 C) that preceded the schematics; they are not kept in the tree.
 
+The rows still missed are listed below with their best figure from the last
+``signoff run signoff/autodrop.toml`` and the sections that record what was tried.
+
+| Row | Best figure | Attempts recorded |
+|---|---|---|
+| landing_50ns | 4 of 80 samples beyond 33 mV, worst 59.0 mV | 16, 23, 34, 38, 40 |
+| undershoot | 1 of 80 samples below 1.067 V, lowest 1.0669 V | 16, 23, 34, 38, 40 |
+| uphop, function | 368 ns at ss_hot, 5 mA | 43 |
+| heavy_landing, heavy_undershoot, held_current_heavy | 88.3 mV, 1.025 V, -21.4% to +15.7% | 9, 24, 25, 27, 28 |
+| held_current_light | -4.6 uA at ff_cold | 9, 25 |
+| dropper_spread | 3.85% at ss_cold | 19, 20, 21 |
+| timer_spread | 176 ps at ss_cold | 22, 40, 41 |
+| midpoint_offset | 3.22 mV at ss_cold | 16, 18, 35 |
+| midpoint_delay | 0.53 ns | 12, 17, 18 |
+| crossing ff, 85 C | 219 mV above 1.4 V at 10 uA | 36 |
+
 ## 1. Regulator output stuck 170 mV high
 
 - Symptom: with VSET at 1.1 V, VDDINT sat at 1.27 V (prototype, regulate only, 30 pF, 10 uA).
