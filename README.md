@@ -153,6 +153,9 @@ whole-circuit testbenches are computed by the measurement files in `benches/meas
 the pytest cases in `tests/` feed with known-answer waveforms from `tests/cases/`. Block
 testbenches run one at a time with `make bench BENCH=timer_block CORNER=tt`; the plain decks
 of the bias cell, ladder and sequencer with `make block BENCH=ad_ladder CORNER=tt`.
+`make extract` writes the merged netlists of the drawn cells into `build/merged/`, and
+`make crossings` runs the block testbenches and the down-hop at the crossings of the
+operating ranges (`benches/crossings/crossings.toml`, outside CI).
 
 ## 4. Tools
 
