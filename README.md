@@ -135,8 +135,8 @@ CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 
 ff and 85 C, where the regulator loses its light-load level (`crossing_ff_hot` in
 `signoff/pending`). One whole-circuit down-hop at tt, 15 pF, takes 27 s of CPU on the
 schematic and 34 s with the dropper extracted and merged (103 s with Magic's flat
-extraction of its 512 fingers). The `signoff run` of `signoff/autodrop.toml` took 36 minutes
-on 4 cores.
+extraction of its 512 fingers). In `.ci/run` on 8 cores the `signoff run` of
+`signoff/autodrop.toml` took 878 s and the whole CI run 1363 s.
 
 ## 3. Running it
 
