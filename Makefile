@@ -101,9 +101,10 @@ CROSSINGS  := benches/crossings/crossings.toml
 crossings: all
 	signoff sim $(CROSSINGS) dropper_block driver_block replica_block timer_block \
 	    cmp_block ota_block hold_sweep --samples 0 -j 4 --out build/crossings/blocks \
-	    | tee build/crossings.blocks.txt
+	    > build/crossings.blocks.txt; status=$$?; cat build/crossings.blocks.txt; exit $$status
 	signoff sim $(CROSSINGS) downhop --samples 0 --at cload=15p,30p --at iload=10u -j 4 \
-	    --out build/crossings/downhop | tee build/crossings.downhop.txt
+	    --out build/crossings/downhop > build/crossings.downhop.txt; \
+	    status=$$?; cat build/crossings.downhop.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # drawn core: Magic script to GDS in build/layout, pictures in doc/

@@ -333,7 +333,7 @@ Magic and an LVS match. The table gives what each run showed.
    * - ad_replica
      - the drawn driver and dropper array placed whole, and a delay row whose loads are
        nfet gates
-     - ``rep_delay`` 1.48 to 2.24 ns against 1.2 to 2.7 ns
+     - ``rep_delay`` 1.47 to 2.17 ns against 1.2 to 2.7 ns
      - SIGNOFF PASS
    * - ad_timer
      - sources interleaved ABBAABBA, comparator centre-symmetric, C1 and C2 in one
@@ -370,7 +370,7 @@ gives the process, supply, temperature and passives of each crossing and its mai
      - t_dt at 2 ns (ns)
      - Amplifier offset (mV)
      - Held error at 10 uA (uA)
-     - Landing 15 / 30 pF (V)
+     - Lowest level 15 / 30 pF (V)
      - Result
    * - tt, 1.80 V, 27 C
      - 1.46
@@ -406,7 +406,7 @@ gives the process, supply, temperature and passives of each crossing and its mai
      - 0.41
      - 219
      - 97
-     - 0.904 / none
+     - 0.904 / 1.147, no hop
      - fails
    * - ff, 1.71 V, -40 C, low
      - 1.51
@@ -424,7 +424,7 @@ gives the process, supply, temperature and passives of each crossing and its mai
      - 0.35
      - 440
      - 124
-     - 0.971 / none
+     - 0.971 / 1.363, no hop
      - fails
    * - ss, 1.71 V, -40 C, low
      - 1.57
@@ -463,7 +463,7 @@ reaches the midpoint; the cause is leakage of the low-threshold pass device and 
 follower against a weak pull-up on DRV, and the attempts so far are in Design failures,
 section 36. That crossing stands in ``signoff/pending`` as ``crossing_ff_hot``. At the
 other crossings every block keeps its function and every down-hop lands within 1.080 to
-1.100 V. The timer's 5 ns window reaches its maximum on-time at ff and 85 C; such a window
+1.100 V, its lowest level 1.080 V or more. The timer's 5 ns window reaches its maximum on-time at ff and 85 C; such a window
 needs about 60 pF and lies outside the range of C_L. The VGD rail sags 13.7 mV at
 ss, -40 C with low passives, above the 10 mV of the architecture; the dropper current
 there is 1.57 mA at 1.1 V, and the down-hop lands at 1.092 V.

@@ -196,7 +196,7 @@ N 860 90 860 40 {}
 N 860 40 600 40 {}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
 T {18 pF, gate charge sags
-VGD by about 9 mV} 900 100 0 0 0.2 0.2 {}
+VGD by about 11 mV} 900 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=grep}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=vgdr}
 T {Dummy dropper and starved delay

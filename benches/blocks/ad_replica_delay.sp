@@ -5,7 +5,8 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
-* supplies, IBN as the bias cell's 2/1 diode makes it, FIRE at 2 ns
+* supplies, IBN as the bias cell's 2/1 diode makes it, FIRE at 2 ns through
+* the core's FIRE buffer
 * ----------------------------------------------------------------------------
 
 vdd        vdd     0       {vdd}
@@ -15,7 +16,7 @@ iibn       vdd     ibn     5u
 xbn        ibn ibn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 vfa        fire_a  0       pwl(0 0 2n 0 2.1n {vdd} 22n {vdd} 22.1n 0)
-xbf        fire_a 0 0 vdd vdd fire             sky130_fd_sc_hd__buf_2
+xbf        fire_a 0 0 vdd vdd fire             sky130_fd_sc_hd__buf_8
 
 * ----------------------------------------------------------------------------
 * replica into the timer's REP input and 20 fF of wiring

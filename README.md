@@ -127,7 +127,7 @@ simulated on the extracted block.
 |---|---|---|---|---|
 | ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.31 to 1.33 mA over the corners | SIGNOFF PASS |
 | ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.286 ns at ss_cold, 14 ps margin | SIGNOFF PASS |
-| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.48 (ff_cold) to 2.24 ns (ss_hot) | SIGNOFF PASS |
+| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.47 (ff_cold) to 2.17 ns (ss_hot) | SIGNOFF PASS |
 | ad_timer | timer_hold_without_mid | 0.2 V or less | 2 to 5 mV | SIGNOFF PASS |
 
 At the crossings of process, temperature, supply and passives (`make crossings`, outside

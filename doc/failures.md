@@ -304,8 +304,9 @@ The rows still missed are listed below with their best figure from the last
 - Cause: the starved discharge node and the trim node were loaded by MIM capacitors, whose
   corner adds to the transistors' at ss and ff instead of following them.
 - Fix: both loads are nfet gates (1.3/1.3 and 2.7/2.7 um), so the replica follows only the
-  transistors. The landing now spreads from 1.082 to 1.091 V over the four corners at 15 and
-  30 pF, and the replica's delay no longer depends on the passives' corner.
+  transistors. With the replica still on its schematic, the landing then spread from 1.082
+  to 1.091 V over the four corners at 15 and 30 pF, and the replica's delay no longer
+  depends on the passives' corner.
 
 ## 35. Midpoint offset traded against its delay
 
