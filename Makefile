@@ -24,6 +24,23 @@ hop: all
 	signoff sim $(CONFIG) uphop --corner tt --samples 0 --at cload=30p --at iload=10u
 	$(PYTHON) tools/plot_hop.py $$(ls -d $(HOP_RUN)/tt*/ | head -1)uphop.txt doc/hop_tt.png
 
+# datasheet curves at typical: down-hop, up-hop and loop gain (generated PNGs)
+PLOTS      := build/plots
+PLOT_SPEC   = $(PLOTS)/$(1)/spec/$(1)
+
+.PHONY: plots
+plots: all
+	rm -rf $(PLOTS)
+	signoff sim $(CONFIG) downhop --corner tt --samples 0 --at cload=15p,30p --at iload=10u \
+	    -j 2 --out $(PLOTS)/downhop
+	signoff sim $(CONFIG) uphop --corner tt --samples 0 --at cload=30p --at iload=10u,5m \
+	    -j 2 --out $(PLOTS)/uphop
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at cload=30p --at iload=10u,5m \
+	    --at level=1.1,1.4 -j 2 --out $(PLOTS)/loop
+	$(PYTHON) tools/plot_datasheet.py downhop doc/downhop_tt.png $(call PLOT_SPEC,downhop)/tt_*
+	$(PYTHON) tools/plot_datasheet.py uphop doc/uphop_tt.png $(call PLOT_SPEC,uphop)/tt_*
+	$(PYTHON) tools/plot_datasheet.py loop doc/loop_tt.png $(call PLOT_SPEC,loop)/tt_*
+
 # ----------------------------------------------------------------------------
 # tests that CI runs: measurement tests, sign-off of every configuration,
 # then the pending list

@@ -23,6 +23,7 @@ save i(v.xh.vdrop)
 save @m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xh.xdut.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 0.2n 470n
+wrdata downhop.txt v(vddint) v(fire) v(trip)
 .endc
 .include $ROOT/benches/measure/downhop.ctl
 .end

@@ -16,6 +16,7 @@ let ix2 = i(vprobe)
 let loopgain = -1/(1 - 1/(2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2))
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
+wrdata loop.txt gain_db phase_deg
 meas ac f_unity when gain_db=0 fall=1
 meas ac phase_unity find phase_deg when gain_db=0 fall=1
 let pm_deg = 180 + phase_unity
