@@ -428,3 +428,10 @@ The rows still missed are listed below with their best figure from the last
   None was kept. A tail boost that only a pass device in triode switches on (a 2/0.35 um
   low-threshold PMOS from VDDINT with its gate on G) gave a 2.54 MHz crossover and 55 deg at
   the ss_cold midload point in AC runs, and is the remedy left.
+- Tried next, on a netlist copy: that detector (2/0.35 um low-threshold PMOS, source on
+  VDDINT, gate on G) feeding IADAPT. At ss_hot, 5 mA, 1.4 V it carries 2.8 uA beside the
+  53 uA that the adaptive copy already gives, because G sits at 0.50 V and the IADAPT diode
+  at 1.40 V, so the adaptive tail is already at its limit. The crossover stayed at 1.40 MHz
+  and the up-hop at 370.7 ns (``loop`` and ``uphop`` at ss_hot, 5 mA). Not kept. The pass
+  device spends the settling deep in triode (V_SG 1.2 V), so what is left is a larger pass
+  device or a lower drop at 5 mA, both of which cost gate charge at light load.
