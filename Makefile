@@ -144,3 +144,21 @@ layout-png: layout
 	    LYP=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	    klayout -zz -r tools/layout_png.py || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# sequencer through the stock OpenROAD flow, sky130hd; doc/seq_layout.png is
+# generated from its routed GDS
+# ----------------------------------------------------------------------------
+
+FLOW_GDS    := build/flow/results/sky130hd/ad_seq/base/6_final.gds
+
+.PHONY: flow flow-png
+
+flow:
+	bash flow/run.sh
+
+flow-png:
+	@test -s $(FLOW_GDS) || { echo "no routed sequencer, run make flow first"; exit 1; }
+	GDS=$(FLOW_GDS) PNG=doc/seq_layout.png \
+	    LYP=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    klayout -zz -r tools/layout_png.py

@@ -176,6 +176,44 @@ PASS is signed off. Today the four drawn blocks end SIGNOFF PASS in their own
 configurations, and `signoff/autodrop.toml` ends SIGNOFF OPEN, because every item that fails
 is listed in `signoff/pending`.
 
+### 4.1 Sequencer flow
+
+The sequencer is synthesised, placed and routed on sky130hd by the stock flow of
+OpenROAD-flow-scripts, through `flow/run.sh` (`make flow`). It needs the flow at `$FLOW_HOME`
+with OpenROAD, Yosys (whose built-in `read_slang` reads the SystemVerilog) and KLayout. The CI
+machine has them installed, and `.ci/run` stops when any of them or `$FLOW_HOME` is missing.
+`signoff run` calls the same script as the command bench `flow`, whose figures feed the rows
+setup_slack, hold_slack and route_violations.
+
+The design settings are in `flow/config.mk` and the constraints in `flow/ad_seq.sdc`. The die
+is 70 by 70 um, the detailed router's seed is fixed, and `NUM_CORES` defaults to 2. The flow
+repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners.
+TRIP is asynchronous and reaches only the two-stage synchroniser, so its input path is not
+timed. After routing, OpenSTA reads the final database with the OpenRCX parasitics, one corner
+at a time, and derates every delay by 5% (early 0.95, late 1.05). Violations are those left by
+the detailed router plus those of the platform's KLayout DRC deck, run on one thread. The
+flow's LVS target fails as installed and is not run. The work folder is `build/flow`, or the
+bench's own folder under `signoff run`.
+
+The figures below come from `flow/run.sh` with NUM_CORES=2 on the routed layout. The same
+figures came from the bench `flow` under `signoff run`.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow corner | 5.545 ns |
+| Worst setup slack, fast corner | 6.972 ns |
+| Worst hold slack, slow corner | 0.803 ns |
+| Worst hold slack, fast corner | 0.089 ns |
+| Routing violations (detailed router) | 0 |
+| DRC violations (KLayout) | 0 |
+| Logic cells, of them flip-flops | 75, 12 |
+| Cell area, taps and fill excluded | 799.5 um² |
+| Run time, flow and timing | 187 s (flow alone 184 s) |
+
+The hold figure at the fast corner is the sel_lo register's own feedback through its
+multiplexer, and it already carries the 0.25 ns clock uncertainty. `make flow-png` draws the
+routed sequencer into `doc/seq_layout.png` from the flow's GDS.
+
 ## 5. Documents
 
 - `doc/design_review.rst` keeps the review findings, their fixes and the runs that cover them.

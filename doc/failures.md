@@ -428,3 +428,15 @@ The rows still missed are listed below with their best figure from the last
   None was kept. A tail boost that only a pass device in triode switches on (a 2/0.35 um
   low-threshold PMOS from VDDINT with its gate on G) gave a 2.54 MHz crossover and 55 deg at
   the ss_cold midload point in AC runs, and is the remedy left.
+
+## 44. Sequencer slack read as zero
+
+- Symptom: the first run of `flow/run.sh` printed a worst setup and hold slack of 0.0000 ns
+  at both corners, while `report_checks` in the same log gave 5.545 ns of setup slack at the
+  slow corner.
+- Cause: the slack was read with OpenSTA's internal `worst_slack_cmd`, which is not one of
+  its documented commands and returned zero without an error.
+- Fix: `sta::worst_slack -max` and `-min`, which agree with `report_worst_slack` (6.972 and
+  0.089 ns at the fast corner with the 5% derate, 7.009 and 0.106 ns without it). The
+  figures script rejects a slack log that lacks either figure or prints one that is not a
+  number.
