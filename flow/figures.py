@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# figures.py  Flow figures from the slack logs and DRC reports
+# figures.py  Flow figures from the timing logs and DRC reports
 # ----------------------------------------------------------------------------
 
 import math
@@ -8,7 +8,8 @@ import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
-SLACK_KEYS = ("setup_slack_ns", "hold_slack_ns", "cells", "cell_area_um2")
+SLACK_KEYS = ("setup_slack_ns", "hold_slack_ns", "cells", "cell_area_um2",
+              "antenna_violations")
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
@@ -85,6 +86,7 @@ def main(arguments):
         raise ReportError(f"slack logs of corners {names}, not slow and fast")
     route = count_route_violations(route_report)
     drc = count_drc_items(drc_report)
+    antennas = int(corners[0]["antenna_violations"])
 
     for corner in corners:
         name = corner["corner"]
@@ -94,7 +96,8 @@ def main(arguments):
     print(f"hold_slack_ns = {min(c['hold_slack_ns'] for c in corners):.4f}")
     print(f"route_violations = {route}")
     print(f"drc_violations = {drc}")
-    print(f"violations = {route + drc}")
+    print(f"antenna_violations = {antennas}")
+    print(f"violations = {route + drc + antennas}")
     print(f"cells = {int(corners[0]['cells'])}")
     print(f"cell_area_um2 = {corners[0]['cell_area_um2']:.1f}")
 

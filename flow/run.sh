@@ -34,9 +34,9 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > "$work/flow.log" 2>&1 || fail "$work/flow.log" "the flow"
 echo "flow time: $(( $(date +%s) - start )) s"
 
-# slack, one corner loaded at a time
+# slack and antennas, one corner loaded at a time
 for corner in slow fast; do
-    RESULTS="$results" CORNER="$corner" openroad -no_init -exit "$root/flow/slack.tcl" \
+    RESULTS="$results" CORNER="$corner" openroad -no_init -exit "$root/flow/report.tcl" \
         > "$work/slack_$corner.log" 2>&1 || fail "$work/slack_$corner.log" "timing at $corner"
 done
 

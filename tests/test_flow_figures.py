@@ -68,6 +68,14 @@ def test_route_and_drc_violations_add():
     assert got["violations"] == 5
 
 
+def test_antenna_violations_add():
+    status, got = run_figures("slack_slow_antenna.log", "slack_fast_a.log",
+                              "route_three.rpt", "drc_two.lyrdb")
+    assert status == 0
+    assert got["antenna_violations"] == 4
+    assert got["violations"] == 9
+
+
 # ----------------------------------------------------------------------------
 # missing or garbled reports
 # ----------------------------------------------------------------------------

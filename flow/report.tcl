@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# slack.tcl  Derated worst slack of the routed sequencer
+# report.tcl  Derated slack and antennas of the routed sequencer
 # ----------------------------------------------------------------------------
 
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -34,8 +34,12 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
 }
 
+# antenna rule, after the router's repair
+set antennas [check_antennas]
+
 puts "corner = $::env(CORNER)"
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
 puts "cells = $cells"
 puts "cell_area_um2 = [format %.1f $area]"
+puts "antenna_violations = $antennas"

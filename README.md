@@ -191,9 +191,9 @@ repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Libe
 TRIP is asynchronous and reaches only the two-stage synchroniser, so its input path is not
 timed. After routing, OpenSTA reads the final database with the OpenRCX parasitics, one corner
 at a time, and derates every delay by 5% (early 0.95, late 1.05). Violations are those left by
-the detailed router plus those of the platform's KLayout DRC deck, run on one thread. The
-flow's LVS target fails as installed and is not run. The work folder is `build/flow`, or the
-bench's own folder under `signoff run`.
+the detailed router, those of the platform's KLayout DRC deck (run on one thread) and those of
+the antenna check on the final database. The flow's LVS target fails as installed and is not
+run. The work folder is `build/flow`, or the bench's own folder under `signoff run`.
 
 The figures below come from `flow/run.sh` with NUM_CORES=2 on the routed layout. The same
 figures came from the bench `flow` under `signoff run`.
@@ -206,9 +206,10 @@ figures came from the bench `flow` under `signoff run`.
 | Worst hold slack, fast corner | 0.089 ns |
 | Routing violations (detailed router) | 0 |
 | DRC violations (KLayout) | 0 |
+| Antenna violations | 0 |
 | Logic cells, of them flip-flops | 75, 12 |
 | Cell area, taps and fill excluded | 799.5 um² |
-| Run time, flow and timing | 187 s (flow alone 184 s) |
+| Run time, flow and timing | 153 to 187 s in three runs |
 
 The hold figure at the fast corner is the sel_lo register's own feedback through its
 multiplexer, and it already carries the 0.25 ns clock uncertainty. `make flow-png` draws the
