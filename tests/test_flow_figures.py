@@ -29,7 +29,7 @@ def run_figures(slow, fast, route="route_clean.rpt", drc="drc_clean.lyrdb"):
 # ----------------------------------------------------------------------------
 
 def test_setup_worst_at_slow_hold_worst_at_fast():
-    status, got = run_figures("slack_slow_a.log", "slack_fast_a.log")
+    status, got = run_figures("slack_slow_a.txt", "slack_fast_a.txt")
     assert status == 0
     assert got["setup_slack_ns"] == pytest.approx(1.25, abs=1e-4)
     assert got["hold_slack_ns"] == pytest.approx(-0.125, abs=1e-4)
@@ -38,14 +38,14 @@ def test_setup_worst_at_slow_hold_worst_at_fast():
 
 
 def test_setup_worst_at_fast_hold_worst_at_slow():
-    status, got = run_figures("slack_slow_b.log", "slack_fast_b.log")
+    status, got = run_figures("slack_slow_b.txt", "slack_fast_b.txt")
     assert status == 0
     assert got["setup_slack_ns"] == pytest.approx(-0.75, abs=1e-4)
     assert got["hold_slack_ns"] == pytest.approx(-0.05, abs=1e-4)
 
 
 def test_corners_in_wrong_order_fail():
-    status, _ = run_figures("slack_fast_a.log", "slack_slow_a.log")
+    status, _ = run_figures("slack_fast_a.txt", "slack_slow_a.txt")
     assert status != 0
 
 
@@ -54,13 +54,13 @@ def test_corners_in_wrong_order_fail():
 # ----------------------------------------------------------------------------
 
 def test_clean_reports_give_zero():
-    status, got = run_figures("slack_slow_a.log", "slack_fast_a.log")
+    status, got = run_figures("slack_slow_a.txt", "slack_fast_a.txt")
     assert status == 0
     assert got["violations"] == 0
 
 
 def test_route_and_drc_violations_add():
-    status, got = run_figures("slack_slow_a.log", "slack_fast_a.log",
+    status, got = run_figures("slack_slow_a.txt", "slack_fast_a.txt",
                               "route_three.rpt", "drc_two.lyrdb")
     assert status == 0
     assert got["route_violations"] == 3
@@ -69,7 +69,7 @@ def test_route_and_drc_violations_add():
 
 
 def test_antenna_violations_add():
-    status, got = run_figures("slack_slow_antenna.log", "slack_fast_a.log",
+    status, got = run_figures("slack_slow_antenna.txt", "slack_fast_a.txt",
                               "route_three.rpt", "drc_two.lyrdb")
     assert status == 0
     assert got["antenna_violations"] == 4
@@ -81,14 +81,14 @@ def test_antenna_violations_add():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("slow, fast, route, drc", [
-    ("slack_slow_a.log", "slack_fast_nan.log", "route_clean.rpt", "drc_clean.lyrdb"),
-    ("slack_slow_a.log", "slack_fast_cut.log", "route_clean.rpt", "drc_clean.lyrdb"),
-    ("slack_slow_a.log", "no_such.log", "route_clean.rpt", "drc_clean.lyrdb"),
-    ("slack_slow_a.log", "slack_fast_a.log", "route_garbled.rpt", "drc_clean.lyrdb"),
-    ("slack_slow_a.log", "slack_fast_a.log", "no_such.rpt", "drc_clean.lyrdb"),
-    ("slack_slow_a.log", "slack_fast_a.log", "route_clean.rpt", "drc_cut.lyrdb"),
-    ("slack_slow_a.log", "slack_fast_a.log", "route_clean.rpt", "route_three.rpt"),
-    ("slack_slow_a.log", "slack_fast_a.log", "route_clean.rpt", "no_such.lyrdb"),
+    ("slack_slow_a.txt", "slack_fast_nan.txt", "route_clean.rpt", "drc_clean.lyrdb"),
+    ("slack_slow_a.txt", "slack_fast_cut.txt", "route_clean.rpt", "drc_clean.lyrdb"),
+    ("slack_slow_a.txt", "no_such.txt", "route_clean.rpt", "drc_clean.lyrdb"),
+    ("slack_slow_a.txt", "slack_fast_a.txt", "route_garbled.rpt", "drc_clean.lyrdb"),
+    ("slack_slow_a.txt", "slack_fast_a.txt", "no_such.rpt", "drc_clean.lyrdb"),
+    ("slack_slow_a.txt", "slack_fast_a.txt", "route_clean.rpt", "drc_cut.lyrdb"),
+    ("slack_slow_a.txt", "slack_fast_a.txt", "route_clean.rpt", "route_three.rpt"),
+    ("slack_slow_a.txt", "slack_fast_a.txt", "route_clean.rpt", "no_such.lyrdb"),
 ])
 def test_bad_report_fails(slow, fast, route, drc):
     status, got = run_figures(slow, fast, route, drc)
