@@ -8,7 +8,7 @@ import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
-SLACK_KEYS = ("setup_slack_ns", "hold_slack_ns", "cells", "cell_area_um2",
+REPORT_KEYS = ("setup_slack_ns", "hold_slack_ns", "cells", "cell_area_um2",
               "antenna_violations")
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
@@ -17,7 +17,7 @@ class ReportError(Exception):
     pass
 
 
-def read_slack(path):
+def read_report(path):
     try:
         with open(path) as handle:
             text = handle.read()
@@ -27,7 +27,7 @@ def read_slack(path):
     values = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match or match.group(1) not in SLACK_KEYS + ("corner",):
+        if not match or match.group(1) not in REPORT_KEYS + ("corner",):
             continue
         key, value = match.groups()
         if key in values:
@@ -41,7 +41,7 @@ def read_slack(path):
                 raise ReportError(f"{path}: {key} is {value}")
         values[key] = value
 
-    missing = [key for key in SLACK_KEYS + ("corner",) if key not in values]
+    missing = [key for key in REPORT_KEYS + ("corner",) if key not in values]
     if missing:
         raise ReportError(f"{path}: no {', '.join(missing)}")
     return values
@@ -80,10 +80,10 @@ def main(arguments):
         raise ReportError("usage: figures.py SLOW_LOG FAST_LOG ROUTE_DRC LYRDB")
     slow_log, fast_log, route_report, drc_report = arguments
 
-    corners = [read_slack(slow_log), read_slack(fast_log)]
+    corners = [read_report(slow_log), read_report(fast_log)]
     names = [corner["corner"] for corner in corners]
     if names != ["slow", "fast"]:
-        raise ReportError(f"slack logs of corners {names}, not slow and fast")
+        raise ReportError(f"timing logs of corners {names}, not slow and fast")
     route = count_route_violations(route_report)
     drc = count_drc_items(drc_report)
     antennas = int(corners[0]["antenna_violations"])

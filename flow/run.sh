@@ -40,5 +40,6 @@ for corner in slow fast; do
         > "$work/slack_$corner.log" 2>&1 || fail "$work/slack_$corner.log" "timing at $corner"
 done
 
+# figures
 python3 "$root/flow/figures.py" "$work/slack_slow.log" "$work/slack_fast.log" \
     "$reports/5_route_drc.rpt" "$reports/6_drc.lyrdb"
