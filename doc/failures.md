@@ -435,3 +435,15 @@ The rows still missed are listed below with their best figure from the last
   and the up-hop at 370.7 ns (``loop`` and ``uphop`` at ss_hot, 5 mA). Not kept. The pass
   device spends the settling deep in triode (V_SG 1.2 V), so what is left is a larger pass
   device or a lower drop at 5 mA, both of which cost gate charge at light load.
+
+## 44. Sequencer slack read as zero
+
+- Symptom: the first run of `flow/run.sh` printed a worst setup and hold slack of 0.0000 ns
+  at both corners, while `report_checks` in the same log gave 5.545 ns of setup slack at the
+  slow corner.
+- Cause: the slack was read with OpenSTA's internal `worst_slack_cmd`, which is not one of
+  its documented commands and returned zero without an error.
+- Fix: `sta::worst_slack -max` and `-min`, which agree with `report_worst_slack` (6.972 and
+  0.089 ns at the fast corner with the 5% derate, 7.009 and 0.106 ns without it). The
+  figures script rejects a slack log that lacks either figure or prints one that is not a
+  number.
