@@ -158,11 +158,12 @@ def c1_window(t_mid, t_rep):
 
 
 def trip_time(parameters, t_mid, t_rep):
-    """C2 charges from MID and trips when it reaches C1, t_dt later."""
+    """C2 charges from MID and trips when it reaches C1, t_dt later. With MID
+    ahead of REP, C1 stays at zero and the trip follows MID alone."""
     if t_mid is None:
         return t_rep + parameters.t_max_on
     window = c1_window(t_mid, t_rep)
-    return max(t_mid, t_rep) + parameters.timer_ratio * window + parameters.t_dt
+    return t_mid + parameters.timer_ratio * window + parameters.t_dt
 
 
 def ideal_replica(parameters, c_total):

@@ -2,7 +2,6 @@
 # bench.py  Model against transistors at one corner and load
 # ----------------------------------------------------------------------------
 
-import json
 import math
 import os
 import re
@@ -82,7 +81,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.I)
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|\bmeas(ure)?\b.*\bfailed!|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|"
                    r"too (few|many) parameters for subcircuit", re.I)
 

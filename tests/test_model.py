@@ -123,7 +123,7 @@ def test_timer_ratio_scales_c2_time():
     assert model.trip_time(ideal(), 3e-9, 1e-9) == pytest.approx(3e-9 + 2e-9 + 0.35e-9)
     slow = ideal(timer_ratio=1.1)
     assert model.trip_time(slow, 3e-9, 1e-9) == pytest.approx(3e-9 + 2.2e-9 + 0.35e-9)
-    assert model.trip_time(slow, 1e-9, 3e-9) == pytest.approx(3e-9 + 0.35e-9)
+    assert model.trip_time(slow, 1e-9, 3e-9) == pytest.approx(1e-9 + 0.35e-9)
     assert model.trip_time(slow, None, 3e-9) == pytest.approx(15e-9)
 
 
@@ -198,6 +198,13 @@ def test_log_figures_known_answer():
 def test_log_with_an_error_fails():
     text = (CASES / "model_bench_error.txt").read_text()
     with pytest.raises(bench.BenchError, match="no such vector"):
+        bench.parse_figures(text, ["trip_w0p5_ps", "trip_w2_ps"])
+
+
+def test_log_with_a_failed_measure_fails():
+    # a failed measure keeps its old value, so the figures after it are stale
+    text = (CASES / "model_bench_failed_measure.txt").read_text()
+    with pytest.raises(bench.BenchError, match="failed"):
         bench.parse_figures(text, ["trip_w0p5_ps", "trip_w2_ps"])
 
 

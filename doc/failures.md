@@ -428,3 +428,42 @@ The rows still missed are listed below with their best figure from the last
   None was kept. A tail boost that only a pass device in triode switches on (a 2/0.35 um
   low-threshold PMOS from VDDINT with its gate on G) gave a 2.54 MHz crossover and 55 deg at
   the ss_cold midload point in AC runs, and is the remedy left.
+
+## 44. Model landing 22 mV high at 15 pF
+
+- Symptom: the first cut of the model, with the delays at half current from the block
+  benches, put the landing at 1.1135 V at tt, 15 pF, against 1.0915 V from the transistors,
+  and 13 mV high at 30 pF (model bench, tt, no mismatch).
+- Cause: two terms were missing. The comparator's hop-only boost takes 16.4 fC from VMID at
+  FIRE (``cmp_block``), which lowers the midpoint by 3.3 mV on its 5 pF for the whole hop and
+  the landing by twice that. The dropper's turn-off also has a long tail: the current takes
+  0.40 ns from half to 5%, and VDDINT falls another 7.4 mV in that time at 15 pF (a copy of
+  the ``downhop`` deck with more measurements, tt, 15 pF).
+- Fix: the model lowers VMID by the kick charge over 5 pF, and takes tau_ON and tau_OFF as
+  charge-equivalent delays (tau_OFF up to the 5% point) from the driver's block bench. The
+  landing then agrees within 2.8 mV at 15 pF and 0.3 mV at 30 pF.
+
+## 45. Model bench lines run before the down-hop's measurements
+
+- Symptom: the model bench stopped with ngspice errors on its added lines for the down-hop
+  (``t_fall - t_req`` undefined), and the bench exited non-zero.
+- Cause: the lines went into the deck's last ``.endc`` of its own text, but the down-hop's
+  measurements come from an included file whose control block runs after it.
+- Fix: the added lines form a control block of their own just before ``.end``.
+
+## 46. Same down-hop deck, landing 2.5 mV apart
+
+- Symptom: a copy of the ``downhop`` run deck run by hand landed at 1.09399 V, while
+  signoff's run of the same deck gave 1.09146 V (tt, 15 pF).
+- Cause: signoff starts ngspice with a start-up file of its own (one thread, ``ngbehavior=hsa``
+  among others); the copy ran without it.
+- Fix: the model bench writes the same start-up lines into its run folder and points
+  ngspice at them, and its own down-hop then gives signoff's figure to the microvolt.
+
+## 47. Model bench too slow with the full timer bench
+
+- Symptom: one model bench run took 258 s of CPU, 210 s of them in ``timer_block``
+  (seven timers over 47 ns at 2 ps steps).
+- Fix: the model takes the timer law from ``timer_ratio`` (two windows over 9 ns) and the
+  maximum on-time as a constant; a run now takes 65 to 83 s of CPU, about 40 s of it in
+  the down-hop.
