@@ -38,7 +38,8 @@ class Parameters:
     t_dm_slope: list           # slopes of VDDINT at which t_dm was measured, V/s
     t_dm: list                 # midpoint comparator delay at those slopes
     timer_ratio: float         # C2 time over C1 time, I1/I2 for equal capacitors
-    t_dt: float                # timer comparator and trip path delay
+    t_dt_window: list          # C1 windows at which t_dt was measured
+    t_dt: list                 # timer comparator and trip path delay at those windows
     t_max_on: float            # REP to TRIP without MID
     c_miller: float            # Cc, whose top plate is driven back to G after TRIP
     t_close: float             # FIRE to the loop closing (FIRE's fall)
@@ -72,8 +73,9 @@ def load_parameters(path):
 
     if len(values["dropper_v"]) != len(values["dropper_i"]) or len(values["dropper_v"]) < 1:
         raise ParameterError(f"dropper_v and dropper_i in {path} differ in length")
-    if len(values["t_dm_slope"]) != len(values["t_dm"]) or len(values["t_dm"]) < 1:
-        raise ParameterError(f"t_dm_slope and t_dm in {path} differ in length")
+    for x_name, y_name in (("t_dm_slope", "t_dm"), ("t_dt_window", "t_dt")):
+        if len(values[x_name]) != len(values[y_name]) or len(values[y_name]) < 1:
+            raise ParameterError(f"{x_name} and {y_name} in {path} differ in length")
     return Parameters(**values)
 
 
@@ -146,10 +148,18 @@ def midpoint(parameters):
 # mirror-delay timer
 # ----------------------------------------------------------------------------
 
+def interpolate(x, xs, ys):
+    """Piecewise linear in a measured table, held at its ends."""
+    order = np.argsort(xs)
+    return float(np.interp(x, np.array(xs)[order], np.array(ys)[order]))
+
+
 def comparator_delay(parameters, slope):
-    order = np.argsort(parameters.t_dm_slope)
-    return float(np.interp(slope, np.array(parameters.t_dm_slope)[order],
-                           np.array(parameters.t_dm)[order]))
+    return interpolate(slope, parameters.t_dm_slope, parameters.t_dm)
+
+
+def timer_delay(parameters, window):
+    return interpolate(window, parameters.t_dt_window, parameters.t_dt)
 
 
 def c1_window(t_mid, t_rep):
@@ -163,14 +173,15 @@ def trip_time(parameters, t_mid, t_rep):
     if t_mid is None:
         return t_rep + parameters.t_max_on
     window = c1_window(t_mid, t_rep)
-    return t_mid + parameters.timer_ratio * window + parameters.t_dt
+    return t_mid + parameters.timer_ratio * window + timer_delay(parameters, window)
 
 
 def ideal_replica(parameters, c_total):
-    """The replica delay that puts a constant-current discharge on 2 V_M - V_H."""
+    """The replica delay that puts a constant-current discharge on 2 V_M - V_H,
+    for a timer whose t_dt does not depend on the window."""
     slope = dropper_current(parameters, midpoint(parameters)) / c_total
     return (parameters.tau_on + parameters.tau_off + 2 * comparator_delay(parameters, slope)
-            + parameters.t_dt)
+            + parameters.t_dt[0])
 
 
 # ----------------------------------------------------------------------------

@@ -58,13 +58,18 @@ echo "creep_close_mv = $&creep_close_mv"
 echo "v50_v = $&v50_v"
 """
 
+# C1 windows of the timer deck, ns; the two longest set the C2/C1 ratio
+TIMER_WINDOWS = {"trip_w0p1_ps": 0.1, "trip_w0p2_ps": 0.2, "trip_w0p25_ps": 0.25,
+                 "trip_w0p3_ps": 0.3, "trip_w0p4_ps": 0.4, "trip_w0p5_ps": 0.5,
+                 "trip_w1_ps": 1.0, "trip_w2_ps": 2.0}
+
 DECKS = {
     "driver":     ("benches/blocks/ad_driver.sp", DRIVER_EDGES,
                    ["i_drop_1v1_ma", "i_drop_1v4_ma", "tau_on_q_ns", "tau_off_q_ns"]),
     "replica":    ("benches/blocks/ad_replica_delay.sp", "", ["t_rep_ns"]),
     "comparator": ("benches/blocks/ad_cmp_mid.sp", "",
                    ["t_dm_40_ns", "t_dm_70_ns", "t_dm_100_ns", "kick_charge_fc"]),
-    "timer":      ("benches/blocks/ad_timer_ratio.sp", "", ["trip_w0p5_ps", "trip_w2_ps"]),
+    "timer":      ("model/timer_windows.sp", "", list(TIMER_WINDOWS)),
     "regulator":  ("benches/blocks/ad_ota.sp", REGULATOR_LEVELS,
                    ["v_high_v", "v_mid_v", "i_pass_ua"]),
     "hold":       ("benches/blocks/ad_pass.sp", "", ["held_err_ua_10u"]),
@@ -72,8 +77,6 @@ DECKS = {
                    ["landing_v", "c1_window_ns", "v50_v", "t_close_ns", "creep_close_mv"]),
 }
 
-# C1 windows of the timer deck, ns
-TIMER_WINDOWS = {"trip_w0p5_ps": 0.5, "trip_w2_ps": 2.0}
 
 # start-up lines that signoff gives its own runs
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -142,22 +145,22 @@ def simulate(name, root, folder, header, netlist, params):
 # ----------------------------------------------------------------------------
 
 def timer_law(figures):
-    """Line through (W, TRIP - MID): its slope is the C2/C1 time ratio, its intercept t_dt."""
+    """TRIP - MID = r W + t_dt(W): r from the two longest windows, and t_dt
+    at every window, because it is far from constant below 0.5 ns."""
+    (name_a, window_a), (name_b, window_b) = list(TIMER_WINDOWS.items())[-2:]
+    delay_a = window_a + figures[name_a] * 1e-3
+    delay_b = window_b + figures[name_b] * 1e-3
+    ratio = (delay_b - delay_a) / (window_b - window_a)
     windows = list(TIMER_WINDOWS.values())
-    delays = [window + figures[name] * 1e-3 for name, window in TIMER_WINDOWS.items()]
-    count = len(windows)
-    mean_w = sum(windows) / count
-    mean_d = sum(delays) / count
-    ratio = (sum((w - mean_w) * (d - mean_d) for w, d in zip(windows, delays))
-             / sum((w - mean_w) ** 2 for w in windows))
-    return ratio, mean_d - ratio * mean_w
+    t_dt = [window + figures[name] * 1e-3 - ratio * window for name, window in TIMER_WINDOWS.items()]
+    return ratio, windows, t_dt
 
 
 def parameters_from(blocks):
     driver, replica = blocks["driver"], blocks["replica"]
     comparator, timer, regulator = blocks["comparator"], blocks["timer"], blocks["regulator"]
     hold, downhop = blocks["hold"], blocks["downhop"]
-    ratio, t_dt = timer_law(timer)
+    ratio, windows, t_dt = timer_law(timer)
     v_high = regulator["v_high_v"]
     r_load = v_high / (regulator["i_pass_ua"] * 1e-6)
     return Parameters(
@@ -177,7 +180,8 @@ def parameters_from(blocks):
         t_dm_slope=[40e6, 70e6, 100e6],
         t_dm=[comparator[f"t_dm_{rate}_ns"] * 1e-9 for rate in (40, 70, 100)],
         timer_ratio=ratio,
-        t_dt=t_dt * 1e-9,
+        t_dt_window=[window * 1e-9 for window in windows],
+        t_dt=[delay * 1e-9 for delay in t_dt],
         t_max_on=T_MAX_ON,
         c_miller=C_MILLER,
         t_close=(downhop["t_close_ns"]) * 1e-9,
@@ -207,8 +211,10 @@ def shown(parameters):
             ("tau_on_ns", p.tau_on * 1e9), ("tau_off_ns", p.tau_off * 1e9),
             ("t_rep_ns", p.t_rep * 1e9)]
     rows += [(f"t_dm_{rate * 1e-6:.0f}_ns", delay * 1e9) for rate, delay in zip(p.t_dm_slope, p.t_dm)]
-    rows += [("timer_ratio", p.timer_ratio), ("t_dt_ns", p.t_dt * 1e9),
-             ("t_close_ns", p.t_close * 1e9), ("creep_close_mv", p.creep_close * 1e3)]
+    rows += [("timer_ratio", p.timer_ratio)]
+    rows += [(f"t_dt_w{window * 1e9:g}_ns".replace(".", "p"), delay * 1e9)
+             for window, delay in zip(p.t_dt_window, p.t_dt)]
+    rows += [("t_close_ns", p.t_close * 1e9), ("creep_close_mv", p.creep_close * 1e3)]
     return rows
 
 

@@ -32,7 +32,7 @@ def ideal(**changes):
         c_extra=0.0, r_load=1e30, i_held=0.0,
         tau_on=0.2e-9, tau_off=0.1e-9, t_rep=0.0,
         t_dm_slope=[70e6], t_dm=[0.45e-9],
-        timer_ratio=1.0, t_dt=0.35e-9, t_max_on=12e-9,
+        timer_ratio=1.0, t_dt_window=[0.0], t_dt=[0.35e-9], t_max_on=12e-9,
         c_miller=0.0, t_close=30e-9, creep_close=0.0)
     parameters = replace(parameters, **changes)
     return replace(parameters, t_rep=model.ideal_replica(parameters, C_LOAD))
@@ -125,6 +125,14 @@ def test_timer_ratio_scales_c2_time():
     assert model.trip_time(slow, 3e-9, 1e-9) == pytest.approx(3e-9 + 2.2e-9 + 0.35e-9)
     assert model.trip_time(slow, 1e-9, 3e-9) == pytest.approx(1e-9 + 0.35e-9)
     assert model.trip_time(slow, None, 3e-9) == pytest.approx(15e-9)
+
+
+def test_timer_delay_follows_the_window():
+    # t_dt measured at 0.25 and 0.5 ns windows, held beyond the table
+    parameters = ideal(t_dt_window=[0.5e-9, 0.25e-9], t_dt=[0.35e-9, 0.07e-9])
+    assert model.trip_time(parameters, 3e-9, 2.6e-9) == pytest.approx(3e-9 + 0.4e-9 + 0.238e-9)
+    assert model.trip_time(parameters, 3e-9, 2.9e-9) == pytest.approx(3e-9 + 0.1e-9 + 0.07e-9)
+    assert model.trip_time(parameters, 3e-9, 1e-9) == pytest.approx(3e-9 + 2e-9 + 0.35e-9)
 
 
 def test_comparator_delay_interpolates_by_slope():
@@ -221,12 +229,19 @@ def test_measure_line_is_not_a_figure():
 
 
 def test_timer_law_known_answer():
-    # TRIP - MID = 0.5 + 0.1205 ns at W = 0.5 ns and 2 + 0.18025 ns at 2 ns
-    ratio, t_dt = bench.timer_law({"trip_w0p5_ps": 120.5, "trip_w2_ps": 180.25})
-    assert ratio == pytest.approx(1 + 0.05975 / 1.5)
-    assert t_dt == pytest.approx(0.1205 - 0.05975 / 1.5 * 0.5)
-    swapped, _ = bench.timer_law({"trip_w0p5_ps": 180.25, "trip_w2_ps": 120.5})
-    assert swapped == pytest.approx(1 - 0.05975 / 1.5)
+    # TRIP - MID = W + trip_w: 1.4 ns at W = 1 ns and 2.46 ns at 2 ns give r = 1.06,
+    # and t_dt = W + trip_w - r W at each window
+    figures = {name: 300.0 for name in bench.TIMER_WINDOWS}
+    figures.update(trip_w0p25_ps=70.0, trip_w1_ps=400.0, trip_w2_ps=460.0)
+    ratio, windows, t_dt = bench.timer_law(figures)
+    assert ratio == pytest.approx(1.06)
+    assert windows[-2:] == [1.0, 2.0]
+    assert t_dt[-2] == pytest.approx(0.34)
+    assert t_dt[-1] == pytest.approx(0.34)
+    assert t_dt[windows.index(0.25)] == pytest.approx(0.07 - 0.06 * 0.25)
+    # a shorter long-window delay turns the ratio below one
+    figures.update(trip_w1_ps=460.0, trip_w2_ps=400.0)
+    assert bench.timer_law(figures)[0] == pytest.approx(0.94)
 
 
 def test_deck_composition(tmp_path):

@@ -464,6 +464,20 @@ The rows still missed are listed below with their best figure from the last
 
 - Symptom: one model bench run took 258 s of CPU, 210 s of them in ``timer_block``
   (seven timers over 47 ns at 2 ps steps).
-- Fix: the model takes the timer law from ``timer_ratio`` (two windows over 9 ns) and the
-  maximum on-time as a constant; a run now takes 65 to 83 s of CPU, about 40 s of it in
-  the down-hop.
+- Fix: the model takes the timer law from a deck of its own with eight timers over 7.5 ns
+  (note 48) and the maximum on-time as a constant. A run now takes 64 to 122 s of CPU over
+  the corners, about 40 s of it in the down-hop.
+
+## 48. Model landing 29 mV low at 10 pF
+
+- Symptom: with the timer law taken as a line through the 0.5 and 2 ns windows of
+  ``timer_ratio``, the model landed at 1.1021 V at tt, 10 pF, against 1.1315 V from the
+  transistors (model bench, tt, 10 pF), while 15 and 30 pF agreed within 3 mV.
+- Cause: the timer's delay beyond the mirror law is far from constant at short windows. At
+  tt it is 0.32 to 0.33 ns from 0.5 to 2 ns, but 0.31 ns at 0.4 ns, 0.22 ns at 0.3 ns,
+  0.06 to 0.07 ns at 0.2 to 0.25 ns and 0.17 ns at 0.1 ns (``model/timer_windows.sp``, tt). At 10 pF the C1 window
+  is about 0.19 ns, so the timer trips about 0.25 ns sooner than the line gives.
+- Fix: the model interpolates t_dt in a table of eight windows from 0.1 to 2 ns, and takes
+  the C2/C1 ratio from the 1 and 2 ns windows. The difference at tt, 10 pF, fell to
+  -10.4 mV. It stays that large because t_dt changes by 0.1 ns between the model's window
+  (0.10 ns) and the transistors' (0.19 ns) there.
