@@ -20,7 +20,7 @@ class BenchError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# decks and the figures that the model takes from each
+# lines added to the decks
 # ----------------------------------------------------------------------------
 
 # Lines run after a deck's own. They measure the dropper edges by
@@ -58,6 +58,28 @@ echo "creep_close_mv = $&creep_close_mv"
 echo "v50_v = $&v50_v"
 """
 
+
+# ----------------------------------------------------------------------------
+# design values
+# ----------------------------------------------------------------------------
+
+# the timer's maximum on-time (block bench timer_block, tt), which only
+# a hop that never reaches the midpoint uses
+T_MAX_ON = 12.2e-9
+
+# VMID's decoupling in the ladder, and Cc in the pass cell
+C_VMID = 5e-12
+C_MILLER = 0.65e-12
+
+# drains and wiring on VDDINT: the core's 100 fF wire load, the dropper's
+# and pass device's drains (estimate, 0.3 pF in all)
+C_EXTRA = 0.3e-12
+
+
+# ----------------------------------------------------------------------------
+# decks and the figures that the model takes from each, after their own lines
+# ----------------------------------------------------------------------------
+
 # C1 windows of the timer deck, ns; the two longest set the C2/C1 ratio
 TIMER_WINDOWS = {"trip_w0p1_ps": 0.1, "trip_w0p2_ps": 0.2, "trip_w0p25_ps": 0.25,
                  "trip_w0p3_ps": 0.3, "trip_w0p4_ps": 0.4, "trip_w0p5_ps": 0.5,
@@ -76,7 +98,6 @@ DECKS = {
     "downhop":    ("benches/downhop.sp", DOWNHOP_CLOSE,
                    ["landing_v", "c1_window_ns", "v50_v", "t_close_ns", "creep_close_mv"]),
 }
-
 
 # start-up lines that signoff gives its own runs
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -184,22 +205,9 @@ def parameters_from(blocks):
         t_dt=[delay * 1e-9 for delay in t_dt],
         t_max_on=T_MAX_ON,
         c_miller=C_MILLER,
-        t_close=(downhop["t_close_ns"]) * 1e-9,
+        t_close=downhop["t_close_ns"] * 1e-9,
         creep_close=downhop["creep_close_mv"] * 1e-3,
     )
-
-
-# the timer's maximum on-time (block bench timer_block, tt), which only
-# a hop that never reaches the midpoint uses
-T_MAX_ON = 12.2e-9
-
-# VMID's decoupling in the ladder, and Cc in the pass cell
-C_VMID = 5e-12
-C_MILLER = 0.65e-12
-
-# drains and wiring on VDDINT: the core's 100 fF wire load, the dropper's
-# and pass device's drains (estimate, 0.3 pF in all)
-C_EXTRA = 0.3e-12
 
 
 def shown(parameters):
@@ -236,6 +244,7 @@ def main():
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     order = ["downhop", "hold", "timer", "comparator", "driver", "replica", "regulator"]
+    # the landing rows' load
     params = {"downhop": {"iload": "10u"}}
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
