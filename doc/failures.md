@@ -447,3 +447,56 @@ The rows still missed are listed below with their best figure from the last
   0.089 ns at the fast corner with the 5% derate, 7.009 and 0.106 ns without it). The
   figures script rejects a slack log that lacks either figure or prints one that is not a
   number.
+
+## 45. Model landing 22 mV high at 15 pF
+
+- Symptom: the first cut of the model, with the delays at half current from the block
+  benches, put the landing at 1.1135 V at tt, 15 pF, against 1.0915 V from the transistors,
+  and 13 mV high at 30 pF (model bench, tt, no mismatch).
+- Cause: two terms were missing. The comparator's hop-only boost takes 16.4 fC from VMID at
+  FIRE (``cmp_block``), which lowers the midpoint by 3.3 mV on its 5 pF for the whole hop and
+  the landing by twice that. The dropper's turn-off also has a long tail: the current takes
+  0.40 ns from half to 5%, and VDDINT falls another 7.4 mV in that time at 15 pF (a copy of
+  the ``downhop`` deck with more measurements, tt, 15 pF).
+- Fix: the model lowers VMID by the kick charge over 5 pF, and takes tau_ON and tau_OFF as
+  charge-equivalent delays (tau_OFF up to the 5% point) from the driver's block bench. The
+  landing then agrees within 2.8 mV at 15 pF and 0.3 mV at 30 pF.
+
+## 46. Model bench lines run before the down-hop's measurements
+
+- Symptom: the model bench stopped with ngspice errors on its added lines for the down-hop
+  (``t_fall - t_req`` undefined), and the bench exited non-zero.
+- Cause: the lines went into the deck's last ``.endc`` of its own text, but the down-hop's
+  measurements come from an included file whose control block runs after it.
+- Fix: the added lines form a control block of their own just before ``.end``.
+
+## 47. Same down-hop deck, landing 2.5 mV apart
+
+- Symptom: a copy of the ``downhop`` run deck run by hand landed at 1.09399 V, while
+  signoff's run of the same deck gave 1.09146 V (tt, 15 pF).
+- Cause: signoff starts ngspice with a start-up file of its own (one thread, ``ngbehavior=hsa``
+  among others); the copy ran without it.
+- Fix: the model bench writes the same start-up lines into its run folder and points
+  ngspice at them, and its own down-hop then gives signoff's figure to the microvolt.
+
+## 48. Model bench too slow with the full timer bench
+
+- Symptom: one model bench run took 258 s of CPU, 210 s of them in ``timer_block``
+  (seven timers over 47 ns at 2 ps steps).
+- Fix: the model takes the timer law from a deck of its own with eight timers over 7.5 ns
+  (note 49) and the maximum on-time as a constant. A run now takes 64 to 122 s of CPU over
+  the corners, about 40 s of it in the down-hop.
+
+## 49. Model landing 29 mV low at 10 pF
+
+- Symptom: with the timer law taken as a line through the 0.5 and 2 ns windows of
+  ``timer_ratio``, the model landed at 1.1021 V at tt, 10 pF, against 1.1315 V from the
+  transistors (model bench, tt, 10 pF), while 15 and 30 pF agreed within 3 mV.
+- Cause: the timer's delay beyond the mirror law is far from constant at short windows. At
+  tt it is 0.32 to 0.33 ns from 0.5 to 2 ns, but 0.31 ns at 0.4 ns, 0.22 ns at 0.3 ns,
+  0.06 to 0.07 ns at 0.2 to 0.25 ns and 0.17 ns at 0.1 ns (``model/timer_windows.sp``, tt). At 10 pF the C1 window
+  is about 0.19 ns, so the timer trips about 0.25 ns sooner than the line gives.
+- Fix: the model interpolates t_dt in a table of eight windows from 0.1 to 2 ns, and takes
+  the C2/C1 ratio from the 1 and 2 ns windows. The difference at tt, 10 pF, fell to
+  -10.4 mV. It stays that large because t_dt changes by 0.1 ns between the model's window
+  (0.10 ns) and the transistors' (0.19 ns) there.
