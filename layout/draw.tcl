@@ -248,15 +248,17 @@ proc finish {cell} {
 # diffusion. A tap strip above each segment ties its well to its body net.
 # MIM rows go below the channel: {row top bottom w l n per_row} or
 # {pattern letters nets bottom w l}. Returns the tracks' y, the right edge,
-# the top of the taps and each track's x extent.
+# the top of the taps and each track's x extent. A packed channel passes its
+# own track heights in track_y, several nets to a height.
 set track_pitch 0.6
-proc row_cell {devices tracks {caps {}}} {
+proc row_cell {devices tracks {caps {}} {track_y {}}} {
     global track_pitch
-    set track_y [dict create]
-    set k 0
-    foreach net $tracks {
-        dict set track_y $net [expr {-1.3 - $track_pitch*$k}]
-        incr k
+    if {![dict size $track_y]} {
+        set k 0
+        foreach net $tracks {
+            dict set track_y $net [expr {-1.3 - $track_pitch*$k}]
+            incr k
+        }
     }
     set x 1.45
     set wmax 0
@@ -549,7 +551,7 @@ proc draw_replica_delay {} {
         {nfet    0.8  0.8  1 VSS   x     VSS  VSS} \
         {nfet    1    0.15 1 net18 x     VSS  VSS} \
         {nfet    0.84 1    1 net19 net18 VSS  VSS} \
-        {nfet    2.2  2.2  1 VSS   net19 VSS  VSS} \
+        {nfet    2.15 2.15 1 VSS   net19 VSS  VSS} \
         {pfet    1    0.15 1 net19 net18 VDD  VDD} \
         {pfet    2    0.15 1 REP   net19 VDD  VDD} \
         {nfet    1    0.15 1 REP   net19 VSS  VSS} \
@@ -718,6 +720,92 @@ proc mim_singles {x y_top entries track_y} {
 }
 
 
+# x of every metal1 stripe that row_cell brings down to a track, as
+# {net x}: contacted diffusions, gate buses and the body stripe at the right
+# end of each well segment
+proc row_stripes {devices} {
+    global sd_len
+    set x 1.45
+    set well ""
+    set body ""
+    set xend 0
+    set stripes {}
+    foreach dev $devices {
+        if {[lindex $dev 0] eq "group"} {
+            lassign $dev - kind w l seq gate_net this_body
+        } else {
+            lassign $dev kind w l nf drain gate_net source this_body
+            set seq [list $source]
+            for {set i 0} {$i < $nf} {incr i} {
+                lappend seq $gate_net [expr {$i % 2 ? $source : $drain}]
+            }
+        }
+        set this_well [expr {[string match p* $kind] ? "n $this_body" : "p $this_body"}]
+        if {$this_well ne $well} {
+            if {$well ne ""} {
+                lappend stripes [list $body [expr {$xend + 0.6 + 0.395}]]
+                set x [expr {$x + 2.8}]
+            }
+            set well $this_well
+            set body $this_body
+        }
+        set n [expr {([llength $seq] - 1) / 2}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set net [lindex $seq [expr {2*$i}]]
+            if {$net ne "-"} {
+                lappend stripes [list $net [expr {$x + $sd_len/2.0 + $i*($sd_len + $l)}]]
+            }
+        }
+        lappend stripes [list $gate_net [expr {$x - 0.45}]]
+        set xend [expr {$x + ($n+1)*$sd_len + $n*$l}]
+        set x [expr {$xend + 1.25}]
+    }
+    lappend stripes [list $body [expr {$xend + 0.6 + 0.395}]]
+    return $stripes
+}
+
+# extents with net's x extent widened to cover x0 to x1
+proc widen {extents net x0 x1} {
+    if {[dict exists $extents $net]} {
+        lassign [dict get $extents $net] a b
+        set x0 [expr {min($a, $x0)}]
+        set x1 [expr {max($b, $x1)}]
+    }
+    dict set extents $net [list $x0 $x1]
+    return $extents
+}
+
+# Track heights for a packed channel. Each net in order takes the highest
+# track whose nets leave a gap around its x extent (extents holds {x0 x1}
+# for each net), so a short net runs near the devices; the nets in fixed
+# then take a track each below. Returns the heights and the track count.
+proc pack_tracks {extents order fixed pitch gap} {
+    set rows {}
+    set track_y [dict create]
+    foreach net $order {
+        lassign [dict get $extents $net] x0 x1
+        set r 0
+        foreach row $rows {
+            set free 1
+            foreach span $row {
+                lassign $span a b
+                if {$x0 < $b + $gap && $x1 > $a - $gap} { set free 0; break }
+            }
+            if {$free} break
+            incr r
+        }
+        if {$r == [llength $rows]} { lappend rows {} }
+        lset rows $r [concat [lindex $rows $r] [list [list $x0 $x1]]]
+        dict set track_y $net [expr {-1.3 - $pitch*$r}]
+    }
+    set r [llength $rows]
+    foreach net $fixed {
+        dict set track_y $net [expr {-1.3 - $pitch*$r}]
+        incr r
+    }
+    return [list $track_y $r]
+}
+
 # Left to right: the set stack and latch, the comparator, the switched
 # sources, their steering switches, the input logic and the maximum on-time
 # ramp, so that every fast net stays short. The sources and their switches
@@ -730,36 +818,36 @@ proc draw_ad_timer {} {
     file delete -force ad_timer.mag
     load ad_timer
     set devices {
-        {nfet 0.84 0.15 1 QB    MAX   QN   VSS}
+        {nfet 1.5  0.15 1 QB    MAX   QN   VSS}
         {nfet 0.42 0.15 1 QB    TRIP  QN   VSS}
-        {nfet 2    0.15 1 QN    FIRE  VSS  VSS}
-        {nfet 1.5  0.15 1 SN    MIDD  QN   VSS}
-        {nfet 1.5  0.15 1 QB    CMP   SN   VSS}
+        {nfet 4    0.15 1 QN    FIRE  VSS  VSS}
+        {nfet 3    0.15 1 SN    MIDD  QN   VSS}
+        {nfet 3    0.15 1 QB    CMP   SN   VSS}
         {nfet 1.5  0.15 1 TRIP  QB    VSS  VSS}
         {pfet 3    0.15 1 TRIP  QB    VDD  VDD}
         {pfet 0.42 0.15 1 QB    TRIP  VDD  VDD}
         {pfet 0.84 0.15 1 QB    FIRE  VDD  VDD}
-        {pfet 2    0.15 1 CMP   X     VDD  VDD}
+        {pfet 4    0.15 1 CMP   X     VDD  VDD}
         {pfet 0.42 0.15 1 X     FIRE  VDD  VDD}
-        {pfet 2.6  0.15 1 X     PD    VDD  VDD}
-        {pfet 2    0.15 1 PD    PD    VDD  VDD}
-        {nfet 0.42 0.15 1 CMP   X     VSS  VSS}
-        {nfet 4    0.3  1 X     DA    VSS  VSS}
-        {nfet 2    0.3  1 DA    DA    VSS  VSS}
-        {nfet 2    0.3  1 DB    DB    VSS  VSS}
-        {nfet 4    0.3  1 PD    DB    VSS  VSS}
-        {pfet 2    0.15 1 TAIL  FIREB VDD  VDD}
-        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
-        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
-        {pfet 3    0.3  1 DB    C2    TAIL TAIL}
-        {pfet 3    0.3  1 DA    C1    TAIL TAIL}
+        {pfet 5.2  0.15 1 X     PD    VDD  VDD}
+        {pfet 4    0.15 1 PD    PD    VDD  VDD}
+        {nfet 0.84 0.15 1 CMP   X     VSS  VSS}
+        {nfet 8    0.3  2 X     DA    VSS  VSS}
+        {nfet 4    0.3  1 DA    DA    VSS  VSS}
+        {nfet 4    0.3  1 DB    DB    VSS  VSS}
+        {nfet 8    0.3  2 PD    DB    VSS  VSS}
+        {pfet 4    0.15 1 TAIL  FIREB VDD  VDD}
+        {pfet 6    0.3  1 DA    C1    TAIL TAIL}
+        {pfet 6    0.3  1 DB    C2    TAIL TAIL}
+        {pfet 6    0.3  1 DB    C2    TAIL TAIL}
+        {pfet 6    0.3  1 DA    C1    TAIL TAIL}
         {pfet 5.5   1   1 Y1    IBP   S1   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.95  1   1 Y2    IBP   S2   VDD}
+        {pfet 5.95  1   1 Y2    IBP   S2   VDD}
         {pfet 5.5   1   1 Y1    IBP   S1   VDD}
         {pfet 5.5   1   1 Y1    IBP   S1   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
-        {pfet 5.875 1   1 Y2    IBP   S2   VDD}
+        {pfet 5.95  1   1 Y2    IBP   S2   VDD}
+        {pfet 5.95  1   1 Y2    IBP   S2   VDD}
         {pfet 5.5   1   1 Y1    IBP   S1   VDD}
         {pfet 4    0.15 1 S1    FIREB VDD  VDD}
         {pfet 4    0.15 1 S2    FIREB VDD  VDD}
@@ -774,50 +862,47 @@ proc draw_ad_timer {} {
         {nfet 1    0.15 1 C2    K1    C2   VSS}
         {nfet 0.84 0.15 1 C2    MIDB  VSS  VSS}
         {nfet 0.84 0.15 1 C2    FIREB VSS  VSS}
-        {nfet 0.42 0.15 1 J1    K1    VSS  VSS}
-        {nfet 0.42 0.15 1 J2    K2    VSS  VSS}
-        {nfet 0.42 0.15 1 K1    REPB  VSS  VSS}
-        {nfet 0.42 0.15 1 K1    MID   VSS  VSS}
-        {nfet 0.42 0.15 1 K2    MIDB  VSS  VSS}
-        {nfet 0.42 0.15 1 K2    FIREB VSS  VSS}
+        {nfet 1.26 0.15 1 J1    K1    VSS  VSS}
+        {nfet 1.26 0.15 1 J2    K2    VSS  VSS}
+        {nfet 1.26 0.15 1 K1    REPB  VSS  VSS}
+        {nfet 1.26 0.15 1 K1    MID   VSS  VSS}
+        {nfet 1.26 0.15 1 K2    MIDB  VSS  VSS}
+        {nfet 1.26 0.15 1 K2    FIREB VSS  VSS}
         {nfet 0.42 0.15 1 MIDD  MIDB  VSS  VSS}
-        {nfet 0.42 0.15 1 MIDB  MID   VSS  VSS}
-        {nfet 0.42 0.15 1 REPB  REP   VSS  VSS}
-        {nfet 0.42 0.15 1 FIREB FIRE  VSS  VSS}
-        {pfet 0.84 0.15 1 FIREB FIRE  VDD  VDD}
-        {pfet 0.84 0.15 1 REPB  REP   VDD  VDD}
-        {pfet 0.84 0.15 1 MIDB  MID   VDD  VDD}
+        {nfet 1    0.15 1 MIDB  MID   VSS  VSS}
+        {nfet 1.5  0.15 1 REPB  REP   VSS  VSS}
+        {nfet 1.5  0.15 1 FIREB FIRE  VSS  VSS}
+        {pfet 3    0.15 1 FIREB FIRE  VDD  VDD}
+        {pfet 3    0.15 1 REPB  REP   VDD  VDD}
+        {pfet 2    0.15 1 MIDB  MID   VDD  VDD}
         {pfet 0.84 0.15 1 MIDD  MIDB  VDD  VDD}
-        {pfet 1.68 0.15 1 k1_p  REPB  VDD  VDD}
-        {pfet 1.68 0.15 1 K1    MID   k1_p VDD}
-        {pfet 1.68 0.15 1 k2_p  MIDB  VDD  VDD}
-        {pfet 1.68 0.15 1 K2    FIREB k2_p VDD}
-        {pfet 0.84 0.15 1 J1    K1    VDD  VDD}
-        {pfet 0.84 0.15 1 J2    K2    VDD  VDD}
+        {pfet 5    0.15 1 k1_p  REPB  VDD  VDD}
+        {pfet 5    0.15 1 K1    MID   k1_p VDD}
+        {pfet 5    0.15 1 k2_p  MIDB  VDD  VDD}
+        {pfet 5    0.15 1 K2    FIREB k2_p VDD}
+        {pfet 2.5  0.15 1 J1    K1    VDD  VDD}
+        {pfet 2.5  0.15 1 J2    K2    VDD  VDD}
         {pfet 0.42 0.15 1 S3    FIREB VDD  VDD}
         {pfet 5    1    1 RAMP  IBP   S3   VDD}
-        {pfet 1    1    1 MAXB  IBP   VDD  VDD}
-        {pfet 0.84 0.15 1 MAX   MAXB  VDD  VDD}
+        {pfet 2    1    1 MAXB  IBP   VDD  VDD}
+        {pfet 1.5  0.15 1 MAX   MAXB  VDD  VDD}
         {nfet 0.42 0.15 1 MAX   MAXB  VSS  VSS}
-        {nfet 0.42 1    1 MAXB  RAMP  VSS  VSS}
+        {nfet 0.84 1    1 MAXB  RAMP  VSS  VSS}
         {nfet 0.42 0.15 1 RAMP  REPB  VSS  VSS}
         {nfet 0.42 0.15 1 RAMP  FIREB VSS  VSS}
     }
 
-    # the comparator's and the latch's nets run nearest the devices; C1 and C2
-    # float once their ramps stop, so their tracks run last, each between
-    # quiet rails
-    set tracks {X PD DA DB CMP MAXB RAMP REPB MIDB K1 K2 J1 J2 FIREB TAIL QB
-                SN QN TRIP k1_p k2_p MIDD FIRE REP MID MAX S3 S1 S2 Y1 Y2 IBN
-                IBP VDD C1 VSS C2}
-    set pitch $track_pitch
-    set track_pitch 0.8
-    lassign [row_cell $devices $tracks] track_y xmax ytop
+    # Packed channel: the comparator's, latch's and steering nets take the
+    # tracks nearest the devices. C1 and C2 float once their ramps stop, so
+    # their tracks run last, each between quiet rails.
+    set order {X PD DA DB CMP QB QN SN TRIP REP REPB K1 K2 J1 J2 MIDB MIDD TAIL
+               MAXB RAMP MAX FIREB k1_p k2_p S3 S1 S2 Y1 Y2 FIRE MID IBN IBP}
+    set fixed {VDD C1 VSS C2}
     set spans [row_spans $devices]
 
-    # capacitors below the channel: the C1 and C2 row centred under the
-    # devices on those nets, the ramp's unit under the ramp
-    set x_lo $xmax
+    # capacitor places: the C1 and C2 row centred under the devices on those
+    # nets, the bias capacitors beside it, the ramp's unit under the ramp
+    set x_lo 1e9
     set x_hi 0
     foreach span $spans {
         lassign $span x0 x1 nets
@@ -825,19 +910,63 @@ proc draw_ad_timer {} {
             set x_lo [expr {min($x_lo, $x0)}]
             set x_hi [expr {max($x_hi, $x1)}]
         }
+        if {[lsearch $nets RAMP] >= 0} { set x_ramp $x0 }
     }
     set width [expr {10*4.8 + 9*1.0}]
     set x_pattern [expr {($x_lo + $x_hi - $width)/2.0}]
-    set y_top [expr {-1.3 - $track_pitch*[llength $tracks] - 2.0}]
+    set x_ck [expr {$x_pattern + $width + 3.0}]
+    set x_cb [expr {$x_ck + 4.8 + 3.0}]
+    set c3 4.8
+    set x_c3 [expr {max($x_cb + 22 + 3.0, $x_ramp - $c3)}]
+    set vias {}
+    foreach letter [split DABBAABBAD ""] k {0 1 2 3 4 5 6 7 8 9} {
+        set net [dict get {A C1 B C2 D VSS} $letter]
+        lappend vias [list $net [expr {$x_pattern + $k*5.8 + 2.4}]]
+    }
+    lappend vias [list VSS [expr {$x_pattern + 0.16}]] \
+        [list IBP [expr {$x_ck + 4.8 - 0.35}]] [list FIREB [expr {$x_ck + 0.16}]] \
+        [list IBP [expr {$x_cb + 22 - 0.35}]] [list VDD [expr {$x_cb + 0.16}]] \
+        [list RAMP [expr {$x_c3 + $c3 - 0.35}]] [list VSS [expr {$x_c3 + 0.16}]]
+
+    # x extent of each track: its stripes, its capacitor vias with the run to
+    # the nearest device, the C1 stub, and the ports' runs to the cell's edges
+    set extents [dict create]
+    foreach stripe [row_stripes $devices] {
+        lassign $stripe net x
+        set extents [widen $extents $net [expr {$x-0.2}] [expr {$x+0.2}]]
+    }
+    foreach via $vias {
+        lassign $via net fx
+        set best ""
+        foreach span $spans {
+            lassign $span x0 x1 nets
+            if {[lsearch $nets $net] < 0} continue
+            set d [expr {min(abs($x0 - $fx), abs($x1 - $fx))}]
+            if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $x0 $x1] }
+        }
+        lassign $best - x0 x1
+        set extents [widen $extents $net [expr {min($fx, $x0) - 0.25}] [expr {max($fx, $x1) + 0.25}]]
+    }
+    set stub 53.0
+    set stub_right 178.0
+    set c1_right [lindex [dict get $extents C1] 1]
+    set extents [widen $extents C1 [expr {$x_lo - $stub}] $stub_right]
+    set extents [widen $extents TRIP -0.2 -0.2]
+    foreach net {FIRE REP MID IBN IBP} {
+        set extents [widen $extents $net 1e6 1e6]
+    }
+
+    set pitch $track_pitch
+    set track_pitch 0.8
+    lassign [pack_tracks $extents $order $fixed $track_pitch 0.8] track_y count
+    lassign [row_cell $devices [concat $order $fixed] {} $track_y] - xmax ytop
+
+    set y_top [expr {-1.3 - $track_pitch*$count - 2.0}]
     set fingers [mim_pattern $x_pattern [expr {$y_top - 4.8}] 4.8 4.8 DABBAABBAD \
         {A C1 B C2 D VSS} VSS $track_y]
-    lassign [mim_singles [expr {$x_pattern + $width + 3.0}] $y_top \
-        {{IBP FIREB 4.8 4.8} {IBP VDD 22 22}} $track_y] more x
+    lassign [mim_singles $x_ck $y_top {{IBP FIREB 4.8 4.8} {IBP VDD 22 22}} $track_y] more x
     lappend fingers {*}$more
-    foreach span $spans {
-        if {[lsearch [lindex $span 2] RAMP] >= 0} { set x_ramp [lindex $span 0] }
-    }
-    lassign [mim_singles [expr {max($x, $x_ramp - 4.8)}] $y_top {{RAMP VSS 4.8 4.8}} $track_y] more x
+    lassign [mim_singles $x_c3 $y_top [list [list RAMP VSS $c3 $c3]] $track_y] more x
     lappend fingers {*}$more
     set xmax [expr {max($xmax, $x)}]
 
@@ -856,10 +985,14 @@ proc draw_ad_timer {} {
         rect m2 [expr {min($fx, $x0) - 0.2}] [expr {$y-0.2}] [expr {max($fx, $x1)}] [expr {$y+0.2}]
     }
 
-    # C2's track lies next to the MIM row and so carries more wiring
-    # capacitance; a stub on C1's track evens the two ramps
+    # C2 ramps slower than C1 in the drawing, from loads the extraction puts
+    # on its devices rather than its wiring. A wide stub on C1's track, on its
+    # free ends between the rails, evens the two ramps; its length and width
+    # set the landing at 30 pF against 15 pF in the whole circuit.
     set y [dict get $track_y C1]
-    rect m2 [expr {$x_lo - 33.0}] [expr {$y-0.2}] [expr {$x_lo + 0.2}] [expr {$y+0.2}]
+    set half 0.4
+    rect m2 [expr {$x_lo - $stub}] [expr {$y-$half}] [expr {$x_lo + 0.2}] [expr {$y+$half}]
+    rect m2 [expr {$c1_right - 1.0}] [expr {$y-$half}] $stub_right [expr {$y+$half}]
 
     # ports at the nearer end of their devices, the rails across
     foreach net {VDD VSS FIRE REP MID TRIP IBN IBP} {
@@ -883,6 +1016,13 @@ proc draw_ad_timer {} {
             rect m2 $last [expr {$y-0.2}] $xmax [expr {$y+0.2}]
             pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
         }
+    }
+    # C1 and C2 named in the merged extraction, for the block testbench's probes
+    foreach net {C1 C2} {
+        set y [dict get $track_y $net]
+        lassign [dict get $extents $net] x0
+        box [expr {$x0 + 0.1}] [expr {$y-0.2}] [expr {$x0 + 0.5}] [expr {$y+0.2}]
+        label $net FreeSans 0.1 0 0 0 c m2
     }
     set track_pitch $pitch
     finish ad_timer

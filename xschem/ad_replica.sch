@@ -281,14 +281,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 3420 -240 0 0 {name=MN11 L=1 W=0.84 nf=1 mult=1 a
 N 3440 -350 3440 -270 {}
 N 3400 -380 3400 -240 {}
 N 3400 -310 3240 -310 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -230 0 0 {name=C3 L=2.2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -230 0 0 {name=C3 L=2.15 W=2.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3580 -230 3580 -310 {}
 N 3580 -310 3440 -310 {}
 N 3620 -260 3620 -230 {}
 N 3620 -230 3620 -200 {}
 C {devices/lab_pin.sym} 3620 -200 0 1 {name=l73 lab=VSS}
-T {trim: gate 2.2/2.2 um sets t_rep
-with the drawn wiring} 3650 -250 0 0 0.2 0.2 {}
+T {trim: gate 2.15/2.15 um sets t_rep
+with the drawn wiring and timer} 3650 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 -380 0 0 {name=MP11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 -240 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3800 -350 3800 -270 {}

@@ -54,7 +54,7 @@ testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 | ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.5/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator, a two-gate trip path, a maximum on-time ramp (12.2 ns); trip spread sigma 158 ps |
 | ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, and the rail's 3.6 uA source with 18 pF; tau_ON 0.29 ns drawn at ss_cold |
 | ad_dropper | D G S R | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack on R (16 in series of 16 units); 1.30 mA at 1.1 V |
-| ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.2/2.2 um, MOS rather than MIM so that t_rep follows the transistors |
+| ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.15/2.15 um, MOS rather than MIM so that t_rep follows the transistors |
 
 Two ports differ from the first plan. The amplifier and the pass device share no SENSE line,
 because the hold holds the pass gate on its sample rather than a sensed current, and the
@@ -127,8 +127,8 @@ simulated on the extracted block.
 |---|---|---|---|---|
 | ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.31 to 1.33 mA over the corners | SIGNOFF PASS |
 | ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.286 ns at ss_cold, 14 ps margin | SIGNOFF PASS |
-| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.47 (ff_cold) to 2.17 ns (ss_hot) | SIGNOFF PASS |
-| ad_timer | timer_hold_without_mid | 0.2 V or less | 2 to 5 mV | SIGNOFF PASS |
+| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.46 (ff_cold) to 2.15 ns (ss_hot) | SIGNOFF PASS |
+| ad_timer | timer_hold_without_mid | 0.2 V or less | 2 to 6 mV | SIGNOFF PASS |
 
 At the crossings of process, temperature, supply and passives (`make crossings`, outside
 CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 V, except at

@@ -428,3 +428,57 @@ The rows still missed are listed below with their best figure from the last
   None was kept. A tail boost that only a pass device in triode switches on (a 2/0.35 um
   low-threshold PMOS from VDDINT with its gate on G) gave a 2.54 MHz crossover and 55 deg at
   the ss_cold midload point in AC runs, and is the remedy left.
+
+## 44. Drawn timer's channel loading its fast nets
+
+- Symptom: with the second placement of note 42 the drawn timer gave t_dt of 0.34 to
+  1.01 ns at tt and 0.96 to 1.39 ns at ss_cold and a maximum on-time of 17.6 ns
+  (``timer_block``, flat extraction), and REP took 0.48 ns to reach K1 against 0.13 ns on
+  the schematic.
+- Cause: every net had a channel track of its own across the 180 um row, so each metal1
+  drop crossed up to 37 tracks. QB carried 17 fF, K1, REPB and MIDD 21 to 31 fF, and the
+  minimum-size logic and comparator devices drove them. Clearing the wiring of CMP, QB, QN
+  and SN alone in a copy of the extraction took t_dt at tt to 0.20 to 0.78 ns, and clearing
+  that of DA, DB, PD and X took the 5 ns window from 1.01 to 0.87 ns.
+- Fix: a packed channel (``pack_tracks``), where each net takes the highest track free over
+  its own extent, so the row needs 17 tracks above the rails and C1 and C2; the comparator,
+  latch and steering nets go first. The comparator was doubled in width (pair 12/0.3 um),
+  the set stack and the input logic were raised, and MS2 went from 23.5 to 23.8 um, because
+  the larger pair's gate load slowed C2's ramp against C1's on the schematic. With notes 45
+  and 46, t_dt is 0.44 to 0.62 ns at tt, 0.65 to 0.96 ns at ss_cold and 0.26 to 0.51 ns at
+  ff_cold (``timer_block`` in the timer's own configuration, flat extraction), below the
+  first schematic's 0.68 and 1.01 ns at its worst window. The comparator now draws 1.25 mA
+  during a hop at tt, against 0.58 mA, and nothing while FIRE is low.
+- Left: the maximum on-time is 15.3 ns at tt and 20.2 ns at ss_cold against 12.2 and
+  16.4 ns on the schematic. The ramp's MIM unit brings 6.5 fF of its own to RAMP in the
+  extraction, and RAMP and MAX carry 10 and 35 fF, so the ramp runs 13% slower. MPU and
+  MND doubled together gave 0.5 ns back. A ramp unit of 4.3 um brought the drawn timer to
+  13.2 ns at tt, but the schematic to 10.4 ns at tt and 9.7 ns at ff, -40 C, under the 10 ns
+  that a 5 ns window needs, so it was not kept.
+
+## 45. Drawn timer tripping before the crossing at 15 pF
+
+- Symptom: with the drawn timer in the whole circuit, the down-hop at 15 pF landed at
+  1.118 V at ss_cold and 1.122 V at ss_hot and never reached 1.115 V at ss_hot
+  (``downhop``, samples 0).
+- Cause: with a 0.5 ns window, C1 held 8 mV at MID, because K1 rose 0.25 ns after REP. The
+  comparator then stood near balance with CMP high, and the faster MIDD inverter of the
+  first resizing opened the set stack before C2 crossed C1 (C2 at 32 mV at TRIP against
+  38 mV on C1).
+- Fix: REPB 3/1.5 um, K gates 5/1.26 um and J inverters 2.5/1.26 um, so REP reaches K1 in
+  0.20 ns at tt, and the MIDD inverter kept at 0.84/0.42 um. The ss corners at 15 pF then
+  landed at 1.095 and 1.097 V.
+
+## 46. C1 window and 30 pF landing with the drawn timer
+
+- Symptom: after note 45 the C1 window at ss_cold, 15 pF, was 0.494 ns against 0.5 ns, and
+  the landing at 30 pF was 1.083 to 1.084 V at tt, ss_cold and ff_cold, 3 to 5 mV below the
+  15 pF landing (``downhop``, samples 0).
+- Cause: the timer's REP input with its track loaded the replica's output, and in the
+  drawing C2 ramps about 4% slower than C1 against 2% faster on the schematic, which delays
+  the crossing in proportion to the window.
+- Fix: REP's track moved next to the devices (14 to 10 fF) and the replica's trim gate
+  eased from 2.2/2.2 to 2.15/2.15 um (2.0/2.0 um moved REP by 0.1 ns and the 15 pF landing
+  down to 1.078 V), which gave a window of 0.52 ns; then C1's stub widened to 0.8 um on
+  both free ends of its track (C1 wiring 56 to 65 fF), which raised the 30 pF landings to
+  1.086 V or more.
