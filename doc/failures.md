@@ -447,8 +447,10 @@ The rows still missed are listed below with their best figure from the last
   the larger pair's gate load slowed C2's ramp against C1's on the schematic. With notes 45
   and 46, t_dt is 0.44 to 0.62 ns at tt, 0.65 to 0.96 ns at ss_cold and 0.26 to 0.51 ns at
   ff_cold (``timer_block`` in the timer's own configuration, flat extraction), below the
-  first schematic's 0.68 and 1.01 ns at its worst window. The comparator now draws 1.25 mA
-  during a hop at tt, against 0.58 mA, and nothing while FIRE is low.
+  first schematic's 0.68 and 1.01 ns at its worst window. The wider comparator also cut the
+  trip spread to 116 and 126 ps on the schematic and 82 and 101 ps on the merged extraction
+  (``timer_ratio``, 20 samples, tt and ss_cold). It draws 1.25 mA during a hop at tt,
+  against 0.58 mA, and nothing while FIRE is low.
 - Left: the maximum on-time is 15.3 ns at tt and 20.2 ns at ss_cold against 12.2 and
   16.4 ns on the schematic. The ramp's MIM unit brings 6.5 fF of its own to RAMP in the
   extraction, and RAMP and MAX carry 10 and 35 fF, so the ramp runs 13% slower. MPU and
