@@ -70,9 +70,10 @@ row and the timer each stand in one row of devices over a channel of metal2 trac
 replica places the drawn driver and dropper array whole, so its copies carry the same
 wiring. The timer's C1 and C2 units form one common-centroid row with dummies at its ends.
 `make extract` writes Magic netlists of the drawn cells with parallel fingers merged, and
-every whole-circuit testbench simulates the dropper, driver and replica from them
-(capacitance only). The timer keeps its schematic there, because its drawn comparator path
-is still slower than the schematic's. Pictures are in `doc/layout_*.png` (`make layout-png`).
+every whole-circuit testbench simulates the four drawn blocks from them (capacitance only).
+The timer's channel tracks are packed, so that each net takes the highest track free over
+its own span, and its comparator and steering gates are sized for the drawn wiring.
+Pictures are in `doc/layout_*.png` (`make layout-png`).
 
 ## 2. Results
 
