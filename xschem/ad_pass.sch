@@ -213,6 +213,51 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1080 0 0 {name=MGF L=0.35 W=32 nf=1 mult
 T {32/0.35, GA one Vsg above G in the hop} 1445 1120 1 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 1080 0 0 {name=MAD L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {1:84 copy for the adaptive tail} 1665 1120 1 0 0.18 0.18 {}
+T {Drain sensor, on in the hop
+----------------------------------------} 1900 850 0 0 0.25 0.25 {}
+N 1900 960 2420 960 {}
+C {devices/lab_pin.sym} 1900 960 0 0 {name=l31 lab=G}
+N 1900 980 2060 980 {}
+C {devices/lab_pin.sym} 1900 980 0 0 {name=l32 lab=VDD}
+N 1900 1040 1980 1040 {}
+C {devices/lab_pin.sym} 1900 1040 0 0 {name=l33 lab=hopb}
+N 1900 1140 1980 1140 {}
+C {devices/lab_pin.sym} 1900 1140 0 0 {name=l34 lab=VOUT}
+N 1900 1300 2460 1300 {}
+C {devices/lab_pin.sym} 1900 1300 0 0 {name=l35 lab=VSS}
+N 2020 1010 2020 980 {}
+N 2020 1040 2060 1040 {}
+N 2060 1040 2060 980 {}
+N 2020 1070 2020 1110 {}
+N 2020 1140 2060 1140 {}
+N 2060 1140 2060 1040 {}
+N 2020 1170 2020 1200 {}
+N 2020 1200 2340 1200 {}
+N 2220 1210 2220 1200 {}
+N 2180 1240 2160 1240 {}
+N 2160 1240 2160 1200 {}
+N 2220 1270 2220 1300 {}
+N 2220 1240 2260 1240 {}
+N 2260 1240 2260 1300 {}
+N 2380 1240 2340 1240 {}
+N 2340 1240 2340 1200 {}
+N 2420 1210 2420 960 {}
+N 2420 1270 2420 1300 {}
+N 2420 1240 2460 1240 {}
+N 2460 1240 2460 1300 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1040 0 0 {name=MSS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1/0.15, sensor off outside the hop} 2080 1015 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1140 0 0 {name=MSE L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2/1, Vsg = VDD - VOUT, the
+pass device's Vsd; 8.2 uA at ff_cold,
+3.5 at tt, 0.4 at ss_hot, none at ss_cold} 2080 1095 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1240 0 0 {name=MSD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4/1 diode} 2190 1310 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1240 0 0 {name=MSK L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.42/2.5, 0.6 uA off G at ff_cold,
+0.24 uA at tt: held G 4.6 mV lower
+at 1.95 V, where the drain step
+adds least current} 2480 1220 0 0 0.18 0.18 {}
 T {Loop joint and Miller network
 ----------------------------------------} 220 1350 0 0 0.25 0.25 {}
 N 220 1560 1720 1560 {}

@@ -13,7 +13,6 @@ The rows still missed are listed below with their best figure from the last
 | undershoot | 1 of 80 samples below 1.067 V, lowest 1.0669 V | 16, 23, 34, 38, 40 |
 | uphop, function | 368 ns at ss_hot, 5 mA | 43 |
 | heavy_landing, heavy_undershoot, held_current_heavy | 88.3 mV, 1.025 V, -21.4% to +15.7% | 9, 24, 25, 27, 28 |
-| held_current_light | -4.6 uA at ff_cold | 9, 25 |
 | dropper_spread | 3.85% at ss_cold | 19, 20, 21 |
 | timer_spread | 176 ps at ss_cold | 22, 40, 41 |
 | midpoint_offset | 3.22 mV at ss_cold | 16, 18, 35 |
@@ -500,3 +499,39 @@ The rows still missed are listed below with their best figure from the last
   the C2/C1 ratio from the 1 and 2 ns windows. The difference at tt, 10 pF, fell to
   -10.4 mV. It stays that large because t_dt changes by 0.1 ns between the model's window
   (0.10 ns) and the transistors' (0.19 ns) there.
+
+## 50. Held current at 10 uA short at 1.95 V
+
+- Symptom: -4.6 uA at ff_cold against 2 uA, with -1.3, +1.2 and +0.8 uA at tt, ss_hot and
+  ss_cold (``hold_sweep``, schematic, no mismatch).
+- Cause: the supply, not the temperature or the hold follower. The 20 cut-back fingers carry
+  less than 0.1 uA at ff_cold in the hold, so the held current is that of the 22 fingers on G,
+  and at ff_cold G stays within 0.4 mV of its sample. What those fingers gain from the 0.3 V
+  drain step falls as their drain-source voltage at 1.4 V grows: 1.50 times at 1.71 V and
+  1.36 times at 1.95 V. The same ff_cold run gives +0.2 uA at 1.71 V and -2.0 uA at 1.8 V,
+  and tt at 1.95 V gives -3.3 uA, about -20 uA per volt of supply in both
+  (``hold_sweep --at vdd``). The minimum load is resistive like the rest of the load, so its
+  temperature coefficient drops out of the need.
+- Tried, on netlist copies over the four corners: an NMOS sink on GA switched on by HOP
+  (0.42 um wide, 2 to 8 um long), alone and with 9 kOhm in the GA pull-up, so that the 20
+  fingers keep a few uA at high supply. Those fingers answer exponentially to GA, and
+  ff_cold went from -4.0 uA (8 um) through +0.6 uA (4 um) to +408 uA (2 um), with ss_hot at
+  +3.0 uA at 4 um. A weaker GA pull-up (1/1 to 1/4 um) raised ss_hot to +11 uA and left
+  ff_cold at -3.8 uA, because at -40 C the low-threshold fingers stay off. A shorter NMOS
+  mirror in the hold follower changed nothing, because that half of the follower is off
+  with G near VDD. None was kept.
+- Fix: a drain sensor in ad_pass, biased only during the hop. A 2/1 um low-threshold PMOS
+  with its gate on VOUT sees the pass device's own drain-source voltage at 1.1 V and carries
+  8.2 uA at ff_cold, 3.5 uA at tt, 0.4 uA at ss_hot and none at ss_cold. A 4/1 um diode and a
+  0.42/2.5 um copy pull 0.60 uA from G at ff_cold (0.24 uA at tt), and the hold follower
+  gives way by 4.6 mV. ``held_current_light`` is now -1.13, +0.74, +0.82 and -1.18 uA at tt,
+  ss_hot, ss_cold and ff_cold, and ``held_current_heavy`` runs from -20.4% (ff_cold) to
+  +15.5% (ss_hot) (``hold_sweep``, schematic, no mismatch). With a 0.42/2 um copy ff_cold
+  came to -0.2 uA, but the 15 pF landing at 50 ns rose further.
+- Cost: the 15 pF down-hop's error at 50 ns rose from 13.1 to 15.9 mV at tt and from 6.1 to
+  12.8 mV at ff_cold, while at 30 pF it fell from 5.4 to 1.1 mV at ff_cold (``downhop``, no
+  mismatch). After the loop closes, VDDINT creeps up by about 12 mV in 15 ns at 15 pF.
+  At ff_cold the output used to sag 3 mV during the hold and now rises 3 mV, so the creep
+  starts higher. The hop time moved by 14 ps at most, and the landing and lowest level by
+  0.2 mV at most, none of them lower.
+
