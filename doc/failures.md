@@ -534,4 +534,9 @@ The rows still missed are listed below with their best figure from the last
   At ff_cold the output used to sag 3 mV during the hold and now rises 3 mV, so the creep
   starts higher. The hop time moved by 14 ps at most, and the landing and lowest level by
   0.2 mV at most, none of them lower.
+- Crossings (``hold_sweep``, no mismatch): at ff and 85 C the held current at 10 uA is
+  100.5 uA high at 1.71 V and 136.2 uA at 1.95 V (97.5 and 124.3 uA before), since the
+  sensor adds to the leakage of note 36. The slow, cold crossing at 1.95 V stays at -4.4 uA,
+  because the sensor barely conducts at ss and -40 C, and ff at -40 C with high passives
+  moved from -2.9 to -0.1 uA.
 
