@@ -533,7 +533,11 @@ The rows still missed are listed below with their best figure from the last
   mismatch). After the loop closes, VDDINT creeps up by about 12 mV in 15 ns at 15 pF.
   At ff_cold the output used to sag 3 mV during the hold and now rises 3 mV, so the creep
   starts higher. The hop time moved by 14 ps at most, and the landing and lowest level by
-  0.2 mV at most, none of them lower.
+  0.2 mV at most, none of them lower. With ten mismatch samples at 15 pF the worst error
+  at 50 ns is 22.1 mV and the lowest level 1.0688 V (tt), against 41.7 mV and 1.0642 V
+  before. The added instances change the draws of every other device, so these samples
+  are not pairs, and the means rose from 11.7 to 13.3 mV at tt and from 7.1 to 10.1 mV at
+  ff_cold.
 - Crossings (``hold_sweep``, no mismatch): at ff and 85 C the held current at 10 uA is
   100.5 uA high at 1.71 V and 136.2 uA at 1.95 V (97.5 and 124.3 uA before), since the
   sensor adds to the leakage of note 36. The slow, cold crossing at 1.95 V stays at -4.4 uA,
