@@ -9,12 +9,11 @@ The rows still missed are listed below with their best figure from the last
 
 | Row | Best figure | Attempts recorded |
 |---|---|---|
-| landing_50ns | 4 of 80 samples beyond 33 mV, worst 59.0 mV | 16, 23, 34, 38, 40 |
-| undershoot | 1 of 80 samples below 1.067 V, lowest 1.0669 V | 16, 23, 34, 38, 40 |
+| undershoot | 1 of 80 samples below 1.067 V, lowest 1.0665 V | 16, 23, 34, 38, 40, 50 to 52 |
 | uphop, function | 368 ns at ss_hot, 5 mA | 43 |
-| heavy_landing, heavy_undershoot, held_current_heavy | 88.3 mV, 1.025 V, -21.4% to +15.7% | 9, 24, 25, 27, 28 |
-| dropper_spread | 3.85% at ss_cold | 19, 20, 21 |
-| timer_spread | 176 ps at ss_cold | 22, 40, 41 |
+| heavy_landing, heavy_undershoot, held_current_heavy | 88.8 mV, 1.030 V, -20.4% to +15.5% | 9, 24, 25, 27, 28 |
+| dropper_spread | 3.94% at ss_cold | 19, 20, 21 |
+| timer_spread | 101 ps at ss_cold | 22, 40, 41, 50 |
 | midpoint_offset | 3.22 mV at ss_cold | 16, 18, 35 |
 | midpoint_delay | 0.53 ns | 12, 17, 18 |
 | crossing ff, 85 C | 219 mV above 1.4 V at 10 uA | 36 |
