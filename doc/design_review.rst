@@ -333,7 +333,7 @@ Magic and an LVS match. The table gives what each run showed.
    * - ad_replica
      - the drawn driver and dropper array placed whole, and a delay row whose loads are
        nfet gates
-     - ``rep_delay`` 1.47 to 2.17 ns against 1.2 to 2.7 ns
+     - ``rep_delay`` 1.46 to 2.15 ns against 1.2 to 2.7 ns
      - SIGNOFF PASS
    * - ad_timer
      - sources interleaved ABBAABBA, comparator centre-symmetric, C1 and C2 in one
@@ -341,13 +341,14 @@ Magic and an LVS match. The table gives what each run showed.
      - ``timer_hold_without_mid`` 2 to 5 mV against 0.2 V
      - SIGNOFF PASS
 
-Every whole-circuit testbench of ``signoff/autodrop.toml`` simulates the dropper, the driver
-and the replica extracted (capacitance only). ``make extract`` writes those netlists with
+Every whole-circuit testbench of ``signoff/autodrop.toml`` simulates the dropper, the driver,
+the replica and the timer extracted (capacitance only). ``make extract`` writes those netlists with
 Magic, with parallel fingers merged and ``mult`` set to the finger count so that the kit
 still scales each device's mismatch by its whole area; signoff checks each against the
-schematic. The timer is drawn but the macro keeps its schematic, because the drawn
-comparator path is slower (Design failures, section 42) and would shrink the C1 window at
-ss_cold below 0.5 ns. The planted layout fault, a row of drain vias left out of the
+schematic. The drawn timer first ran slower than its schematic and shrank the C1 window at
+ss_cold below 0.5 ns (Design failures, sections 42 and 50 to 52); with its channel packed
+and its comparator and steering gates sized for the wiring, the window there is 0.52 ns at
+15 pF. The planted layout fault, a row of drain vias left out of the
 dropper, is caught by LVS; the planted circuit fault, the comparator's boost switch tied
 on, by the row ``quiescent``.
 
@@ -467,3 +468,62 @@ other crossings every block keeps its function and every down-hop lands within 1
 needs about 60 pF and lies outside the range of C_L. The VGD rail sags 13.7 mV at
 ss, -40 C with low passives, above the 10 mV of the architecture; the dropper current
 there is 1.57 mA at 1.1 V, and the down-hop lands at 1.092 V.
+
+7. Model, sequencer flow and planted faults
+===========================================
+
+The landing model, the sequencer's flow and the last two planted faults were checked as
+below. Each line gives the case that was worked through, its severity, what was built, and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and what it shows
+   * - M1
+     - A model fed from block testbenches alone can agree with the transistors by
+       cancellation, because each block is loaded otherwise than in the core.
+     - model only
+     - The command bench ``model`` runs the parameter decks and the whole-circuit
+       ``downhop`` at the same corner and C_L, and prints every parameter beside
+       ``landing_diff_mv``.
+     - Row ``model_agreement`` at tt, 15 and 30 pF: -0.9 mV (15 pF) and -1.0 mV (30 pF). ``make landing`` at
+       the other corners: -4.1 to +13.3 mV at 15 and 30 pF, the largest at ss_cold, 15 pF, where the model's
+       window is 0.12 ns short (Design failures, sections 45 to 49).
+   * - M2
+     - The timer trips early when the C1 window is short (t_dt falls to 0.1 ns or less
+       below 0.25 to 0.5 ns of window), so a hop whose window lies near that edge lands
+       high.
+     - degrades landing_50ns
+     - The drawn timer's comparator pair doubled to 12/0.3 um, its channel packed so that the
+       latch and steering nets run on short tracks (Design failures, sections 50 to 52).
+     - ``model/timer_windows.sp`` inside the model bench (t_dt at eight windows from 0.1 to
+       2 ns) and ``downhop`` ``c1_window_ns``: t_dt 0.19 to 0.74 ns at every window and corner, no collapse (``make landing``); C1
+       window at 15 pF 0.52 ns (ss_cold) to 0.90 ns (ff_cold) in ``signoff run``.
+   * - M3
+     - A circuit slip in the joining of the blocks, such as the timer's REP pin on FIRE,
+       moves the transistors but not the block testbenches.
+     - test gap
+     - Planted fault ``fault_circuit_model`` (``tests/faults/timer_rep_on_fire.patch``).
+     - Caught by ``model_agreement`` in every ``signoff run``.
+   * - L1
+     - TRIP is asynchronous to the 100 MHz clock; a hop that ends on the synchroniser's
+       first stage lowers FIRE a cycle early and can go metastable.
+     - blocks function
+     - Two-flop synchroniser in ``rtl/ad_seq.sv``; TRIP is a false path into its first
+       stage in ``flow/ad_seq.sdc``. Planted fault ``fault_logic``
+       (``tests/faults/trip_one_stage.patch``) ends the hop on the first stage.
+     - Caught by ``logic_bench`` (the self-checking testbench counts 5629 failures).
+   * - L2
+     - The sequencer must route without violation and keep positive slack at the slow and
+       fast corners with a 5% derate.
+     - blocks release
+     - ``flow/run.sh``: the stock flow on sky130hd with CORNERS = slow fast, then
+       ``flow/report.tcl`` with one Liberty loaded at a time and ``set_timing_derate``
+       0.95 and 1.05 on the routed parasitics.
+     - Rows ``setup_slack``, ``hold_slack`` and ``route_violations``: 5.545 ns, 0.089 ns and 0 (75 cells, 799.5 um2).

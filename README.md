@@ -80,46 +80,50 @@ Pictures are in `doc/layout_*.png` (`make layout-png`).
 The table below gives every row of the specification's sign-off check, with its figure at
 the typical corner (tt, 1.8 V, 27 C), its worst figure over the four corners and the
 mismatch samples, and its margin. Every figure comes from `signoff run
-signoff/autodrop.toml` with the dropper, driver and replica extracted (capacitance only)
-and the other blocks on their schematics, except model_agreement, whose figures come from
-`signoff sim` of the model's bench on the same netlists (section 2.1). Rows that miss stand
-in `signoff/pending` with their reasons, and `doc/failures.md` keeps what was tried.
+signoff/autodrop.toml` with the dropper, driver, replica and timer extracted (capacitance
+only) and the other blocks on their schematics; model_agreement compares the model with
+the same netlists (section 2.1), and the flow rows come from the routed sequencer. Rows that
+miss stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps what was
+tried. The datasheet, `doc/datasheet.md`, gives the same figures with their least, typical
+and greatest values and the curves.
 
 | Row | Limit | tt figure | Worst figure | Testbench | Status |
 |---|---|---|---|---|---|
-| downhop | 10 ns or less | 3.76 ns (15 pF), 6.99 ns (30 pF) | 7.19 ns (ss_hot, 30 pF) | downhop | met, 2.8 ns margin |
-| landing_50ns | 33 mV or less, 10 mismatch samples | 13.1 mV (15 pF), 0.8 mV (30 pF) | 59.0 mV (ss_hot, 15 pF, sample 9); 4 of 80 samples beyond | downhop | missed |
-| undershoot | 1.067 V or more, 10 mismatch samples | 1.091 V (15 pF), 1.086 V (30 pF) | 1.0669 V (ff_cold, 30 pF, sample 4); 1 of 80 below | downhop | missed by 0.1 mV |
+| downhop | 10 ns or less | 3.81 ns (15 pF), 7.12 ns (30 pF) | 7.26 ns (ss_hot, 30 pF) | downhop | met, 2.7 ns margin |
+| landing_50ns | 33 mV or less, 10 mismatch samples | 13.0 mV (15 pF), 0.6 mV (30 pF) | 32.9 mV (ss_hot, 15 pF, sample 8) | downhop | met, 0.1 mV margin |
+| undershoot | 1.067 V or more, 10 mismatch samples | 1.088 V (15 pF), 1.086 V (30 pF) | 1.0665 V (ss_cold, 15 pF, sample 4); 1 of 80 below | downhop | missed by 0.5 mV |
 | uphop | 300 ns or less | 229 ns (10 uA), 193 ns (5 mA) | 368 ns (ss_hot, 5 mA) | uphop | missed at ss_hot, 5 mA |
 | phase_margin | 45 deg or more | 49.4 deg | 45.2 deg (ff_cold, 30 pF, 10 uA, 1.1 V) | loop | met, 0.2 deg margin |
 | headroom | 1.37 V or more | (row at ss only) | 1.3799 V (ss_hot) | dropout | met, 9.9 mV margin |
 | quiescent | 160 uA or less | 152.3 uA | (row at tt only) | iq | met, 7.7 uA margin |
-| model_agreement | 10 mV or less | +2.5 mV (15 pF), -0.1 mV (30 pF) | (row at tt only) | model | met, 7.5 mV margin |
+| model_agreement | 10 mV or less | -0.9 mV (15 pF), -1.0 mV (30 pF) | (row at tt only) | model | met, 9.0 mV margin |
 | function_typical | 0 errors | 0 | | func | met |
 | function | 0 errors | 0 | 1 (ss_hot, the 5 mA up-hop) | func | missed at ss_hot |
-| hold_stability | 45 deg or more | 72.7 deg | 72.4 deg (ff_cold) | hold_loops | met, 27 deg margin |
+| hold_stability | 45 deg or more | 72.8 deg | 72.7 deg (ff_cold) | hold_loops | met, 27.7 deg margin |
 | startup | 1.372 to 1.428 V | 1.404 V | 1.399 V (lowest), 1.405 V (highest) | startup | met, 23 mV margin |
 | logic_bench | 0 failures | 0 | | logic (Icarus) | met |
 | logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
-| setup_slack, hold_slack, route_violations | 0 ns or more, 0 | not built | | flow | pending |
-| downhop_fast (stretch) | 5 ns or less | 3.76 ns (15 pF), 6.99 ns (30 pF) | | downhop | missed at 30 pF |
-| landing_tight (stretch) | 15 mV or less | 8.5 mV (15 pF), 13.9 mV (30 pF) | | downhop | met, 1.1 mV margin |
+| setup_slack | 0 ns or more | 5.545 ns (slow corner is the worse) | | flow | met |
+| hold_slack | 0 ns or more | 0.089 ns (fast corner is the worse) | | flow | met, 89 ps margin |
+| route_violations | 0 | 0 | | flow | met |
+| downhop_fast (stretch) | 5 ns or less | 3.81 ns (15 pF), 7.12 ns (30 pF) | | downhop | missed at 30 pF |
+| landing_tight (stretch) | 15 mV or less | 12.3 mV (15 pF), 13.7 mV (30 pF) | | downhop | met, 1.3 mV margin |
 
 The project keeps rows of its own, from a second review of the plan and from the review of
 the first cut. They are listed below in the same way.
 
 | Row | Limit | tt figure | Worst figure | Testbench | Status |
 |---|---|---|---|---|---|
-| heavy_landing | 33 mV or less at 5 mA | 29.2 mV | 88.3 mV (ss_hot) | func | missed at ss_hot |
-| heavy_undershoot | 1.067 V or more at 5 mA | 1.079 V | 1.025 V (ff_cold) | func | missed at ff_cold and ss_cold |
+| heavy_landing | 33 mV or less at 5 mA | 29.6 mV | 88.8 mV (ss_hot) | func | missed at ss_hot |
+| heavy_undershoot | 1.067 V or more at 5 mA | 1.079 V | 1.030 V (ff_cold) | func | missed at ff_cold and ss_cold |
 | phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 74.4 deg | 45.9 deg (ss_cold, 1 mA, 30 pF) | loop | met, 0.9 deg margin |
 | reset_in_hold | 28 mV or less | 1.9 mV | 4.8 mV (ff_cold) | reset_hold | met, 23 mV margin |
 | midpoint_offset | sigma 3 mV or less, 20 samples | 2.87 mV | 3.22 mV (ss_cold) | cmp_block | missed at ss_cold |
 | midpoint_delay | 0.40 ns or less | 0.52 ns | 0.53 ns (ss_hot) | cmp_block | missed |
-| timer_spread | sigma 60 ps or less, 20 samples | 157 ps | 176 ps (ss_cold) | timer_ratio | missed |
-| dropper_spread | sigma/mean 3% or less, 20 samples | 3.6% | 3.85% (ss_cold) | dropper_block | missed |
-| held_current_heavy | within 2% at 5 mA | -7.4% | -21.4% (ff_cold) | hold_sweep | missed |
-| held_current_light | within 2 uA at 10 uA | -1.3 uA | -4.6 uA (ff_cold) | hold_sweep | missed at ff_cold |
+| timer_spread | sigma 60 ps or less, 20 samples | 82 ps | 101 ps (ss_cold) | timer_ratio, drawn timer | missed |
+| dropper_spread | sigma/mean 3% or less, 20 samples | 3.70% | 3.94% (ss_cold) | dropper_block | missed |
+| held_current_heavy | within 2% at 5 mA | -7.5% | -20.4% (ff_cold) | hold_sweep | missed |
+| held_current_light | within 2 uA at 10 uA | -1.13 uA | -1.18 uA (ff_cold) | hold_sweep | met, 0.8 uA margin |
 
 The drawn blocks have configurations of their own, each with one row on the block alone,
 simulated on the extracted block.
@@ -134,10 +138,10 @@ simulated on the extracted block.
 At the crossings of process, temperature, supply and passives (`make crossings`, outside
 CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 V, except at
 ff and 85 C, where the regulator loses its light-load level (`crossing_ff_hot` in
-`signoff/pending`). One whole-circuit down-hop at tt, 15 pF, takes 27 s of CPU on the
-schematic and 34 s with the dropper extracted and merged (103 s with Magic's flat
-extraction of its 512 fingers). In `.ci/run` on 8 cores the `signoff run` of
-`signoff/autodrop.toml` took 878 s and the whole CI run 1363 s.
+`signoff/pending`). One whole-circuit down-hop at tt, 15 pF, takes 19 s of CPU on the
+schematic and 26 s with the four drawn blocks extracted and merged (`signoff sim ...
+downhop`, with and without `--schematic`). The specification check of `signoff run
+signoff/autodrop.toml` took 822 s on 8 cores.
 
 ### 2.1 Landing model
 
@@ -183,48 +187,48 @@ transistors'. The parameters and their sources are listed below, with their valu
 | Q_kick | `cmp_block` (`ad_cmp_mid.sp`) | 16.4 fC |
 | I_D at 1.1 and 1.4 V, after the VGD sag | `driver_block` (`ad_driver.sp`) | 1.320, 1.389 mA |
 | tau_ON, tau_OFF, charge-equivalent | `driver_block`, with the charge after FIRE and after TRIP integrated | 0.232, 0.191 ns |
-| t_REP | `replica_delay` (`ad_replica_delay.sp`) | 1.802 ns |
+| t_REP | `replica_delay` (`ad_replica_delay.sp`) | 1.783 ns |
 | t_dm at 40, 70, 100 mV/ns | `cmp_block` | 0.523, 0.507, 0.493 ns |
-| r, t_dt(W) | `model/timer_windows.sp`, the timer alone at eight windows from 0.1 to 2 ns, r from the 1 and 2 ns windows | 1.063; t_dt 0.32 to 0.33 ns from 0.5 ns up, 0.06 ns at 0.25 ns |
-| I_held | `hold_sweep` (`ad_pass.sp`), the load's need at 1.1 V plus the held error at 10 uA | 44.1 uA |
-| t_close, creep after it | `downhop`, not modelled | 30.0 ns, 13.5 mV (15 pF) |
+| r, t_dt(W) | `model/timer_windows.sp`, the timer alone at eight windows from 0.1 to 2 ns, r from the 1 and 2 ns windows | 1.040; t_dt 0.32 to 0.49 ns |
+| I_held | `hold_sweep` (`ad_pass.sp`), the load's need at 1.1 V plus the held error at 10 uA | 44.2 uA |
+| t_close, creep after it | `downhop`, not modelled | 30.0 ns, 15.1 mV (15 pF) |
 | C_VMID, C_c, drains on VDDINT, maximum on-time | design values | 5 pF, 0.65 pF, 0.3 pF, 12.2 ns |
 
-The agreement at typical is given below (`signoff sim signoff/autodrop.toml model --corner tt
---at cload=10p,15p,30p -j 1`, schematic leaves with the dropper, driver and replica
-extracted, no mismatch). One run takes 78 to 121 s of CPU over the corners, about 40 s of it
-in the down-hop.
+The agreement at typical is given below (`make landing`, which runs `signoff sim
+signoff/autodrop.toml model --corner CORNER --at cload=10p,15p,30p -j 1`, with the dropper,
+driver, replica and timer extracted, no mismatch). One run takes 78 to 121 s of CPU over the
+corners, about 40 s of it in the down-hop. The row `model_agreement` gave the same figures
+at 15 and 30 pF in `signoff run`.
 
 | C_L | Model | Transistors | Difference | C1 window, model and transistors |
 |---|---|---|---|---|
-| 10 pF | 1.1211 V | 1.1315 V | -10.4 mV | 0.101, 0.186 ns |
-| 15 pF | 1.0940 V | 1.0915 V | +2.5 mV | 0.680, 0.784 ns |
-| 30 pF | 1.0860 V | 1.0861 V | -0.1 mV | 2.423, 2.547 ns |
+| 10 pF | 1.0800 V | 1.0871 V | -7.1 mV | 0.121, 0.159 ns |
+| 15 pF | 1.0868 V | 1.0877 V | -0.9 mV | 0.700, 0.774 ns |
+| 30 pF | 1.0853 V | 1.0863 V | -1.0 mV | 2.442, 2.524 ns |
 
 The other corners are listed below (`make landing`, plotted in `doc/landing_vs_cl.png`).
 
 | Corner | 10 pF | 15 pF | 30 pF |
 |---|---|---|---|
-| ss_hot | -0.5 mV | +18.3 mV | -1.8 mV |
-| ss_cold | +4.4 mV | +58.8 mV | +1.6 mV |
-| ff_cold | -0.7 mV | +0.7 mV | +0.3 mV |
+| ss_hot | +6.1 mV | -0.7 mV | -4.1 mV |
+| ss_cold | +5.2 mV | +13.3 mV | +1.0 mV |
+| ff_cold | -3.0 mV | -1.0 mV | -0.4 mV |
 
-The timer trips early at short windows. Below an edge at 0.25 to 0.3 ns at tt and 0.4 to
-0.5 ns at ss_hot and ss_cold, t_dt falls from 0.3 to 0.5 ns to 0.1 ns or less (at ss_cold to
--0.05 ns, ahead of the mirror law), and the model's landing rises by 18 to 59 mV. At ff_cold t_dt
-rises smoothly from 0.15 to 0.24 ns. The model's C1 window is 0.08 to 0.20 ns shorter than
-the transistors', so at ss, 15 pF, the model falls below the edge while the transistors,
-with windows of 0.63 ns (ss_hot) and 0.53 ns (ss_cold), stay above it. Those transistor
-windows lie 0.1 to 0.2 ns above the edge, about one sigma of the timer's trip spread
-(`timer_spread`), so mismatch samples can cross it. Whether this causes the landing_50ns
-misses at 15 pF has not been checked.
-
-The window error comes from block testbenches that load FIRE, MID and TRIP otherwise than
-the core does. In a copy of the `downhop` deck with more measurements (tt, 15 pF) the
-crossing came 74 ps later than in the model, because the dropper carried 1.25 mA at TRIP
-against 1.32 mA in `driver_block`, the replica delay was 1.733 ns against 1.802 ns, and t_dm
-0.458 ns against 0.498 ns. The model's level 50 ns after the request lies 5.8 mV (15 pF) and
-1.8 mV (30 pF) above the transistors' at tt.
+The model's C1 window is 0.05 to 0.16 ns shorter than the transistors', because the block
+testbenches load FIRE, MID and TRIP otherwise than the core does. In a copy of the
+`downhop` deck with more measurements (tt, 15 pF, before the drawn timer was placed in the
+macro) the crossing came 74 ps later than in the model, because the dropper carried 1.25 mA
+at TRIP against 1.32 mA in `driver_block`, the replica delay was 1.733 ns against 1.802 ns,
+and t_dm 0.458 ns against 0.498 ns. At ss_cold, 15 pF, the model's window is 0.40 ns against the
+transistors' 0.52 ns, near a dip of t_dt (0.52 ns at a 0.4 ns window, 0.61 ns at 0.5 ns), and
+its landing is 13.3 mV high. With the schematic
+timer t_dt collapsed to 0.1 ns or less below windows of 0.25 to 0.5 ns (Design failures,
+section 49); the drawn timer's wider comparator keeps t_dt between 0.19 and 0.74 ns at every
+window and corner. At 10 pF the transistors' window closes at ss (MID comes before REP),
+and they land at 1.054 V (ss_cold) and 1.058 V (ss_hot). The model's level 50 ns after the
+request lies 1.4 mV (15 pF) and 0.3 mV (30 pF) above the transistors' at tt. The model takes
+the maximum on-time as 12.2 ns, the schematic's figure; the drawn timer's is 15.3 ns at tt.
+It matters only when MID never comes.
 
 ## 3. Running it
 
@@ -306,5 +310,7 @@ routed sequencer into `doc/seq_layout.png` from the flow's GDS.
 
 ## 5. Documents
 
+- `doc/datasheet.md` gives the pins, operating conditions, electrical characteristics and
+  curves of the macro (`make plots`, `make landing`).
 - `doc/design_review.rst` keeps the review findings, their fixes and the runs that cover them.
 - `doc/failures.md` keeps each design failure met, with its cause and fix.

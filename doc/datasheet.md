@@ -1,0 +1,167 @@
+# Autodrop datasheet
+
+## 1. Description
+
+Autodrop is a linear regulator macro on SKY130 that supplies the DSP domain of a wearable SoC
+at 1.4 V or 1.1 V and hops between the two levels. The up-hop is an ordinary regulator step.
+The down-hop is made by a quick dropper, an NMOS that discharges the load capacitance, and
+by a self-aligned mirror-delay timer, which releases the dropper at 1.1 V without a second
+reference. The timer measures the time from the request to the midpoint (1.25 V) on C1,
+repeats it on C2 and shortens it by a replica of the driver and comparator delays, so a
+constant-current discharge lands on 2 V_M - V_H = 1.100 V.
+
+The macro contains the regulator (amplifier, PMOS pass device, Miller network with its hold
+and restore followers), the reference ladders, the bias cell, the midpoint comparator, the
+timer, the driver, the dropper and the delay replica. The hop sequencer (`rtl/ad_seq.sv`,
+100 MHz) is synthesised and routed on its own and drives SEL_LO and FIRE.
+
+## 2. Pins
+
+The pins of the macro `autodrop` (`spice/autodrop.spice`) are listed below.
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.95 V | 152 uA quiescent at 1.8 V and 27 C, plus the load current, plus about 1.4 mA during a down-hop |
+| VSS | ground | 0 V | returns the dropper current during a down-hop |
+| VREF | input | 1.400 V | two ladder strings of about 400 kOhm each (7 uA), to be driven through 100 Ohm or less |
+| IBIAS | input | 10 uA into the pin | NMOS diode of 16/4 um to VSS |
+| VDDINT | output | 1.4 V or 1.1 V | C_L of 15 to 30 pF, I_load of 10 uA to 5 mA |
+| SEL_LO | input | CMOS, VDD level | high selects 1.1 V; one sky130_fd_sc_hd__buf_2 input |
+| FIRE | input | CMOS, VDD level | rising edge starts a down-hop, held high until TRIP is seen; one sky130_fd_sc_hd__buf_8 input |
+| TRIP | output | CMOS, VDD level | high once the dropper is released; sky130_fd_sc_hd__buf_2 output |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below. The sign-off corners are tt (1.80 V,
+27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.95 V, -40 C), with
+the kit's resistors and capacitors high at ss and low at ff.
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.71 | 1.80 | 1.95 | V |
+| Temperature | -40 | 27 | 85 | C |
+| VREF | | 1.400 | | V |
+| IBIAS | | 10 | | uA |
+| Load capacitance C_L | 15 | | 30 | pF |
+| Load current I_load | 0.01 | | 5 | mA |
+
+## 4. Electrical characteristics
+
+The table gives each figure at tt (typ) and its least and greatest value over the four
+corners and, where a row has them, the fixed-seed mismatch samples (min, max). Unless a line
+says otherwise the figures come from `signoff run signoff/autodrop.toml` on the netlists of
+that run: the dropper, driver, replica and timer extracted from their layout (capacitance
+only) and the other leaves on their schematics. Block figures (dropper current, delays) come
+from the block testbenches that the model bench runs at each corner (`make landing`). A
+figure outside its limit is marked "missed".
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| Quiescent current | dropper idle, tt only | | 152.3 | | uA | 160 max |
+| Dropper current | VDDINT 1.1 V, after the VGD sag | 1.320 | 1.320 | 1.411 | mA | |
+| Down-hop time, 15 pF | request to 1.115 V, 10 uA | 3.58 | 3.81 | 3.99 | ns | 10 max |
+| Down-hop time, 30 pF | request to 1.115 V, 10 uA | 6.74 | 7.12 | 7.26 | ns | 10 max |
+| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0877 | 1.0877 | 1.0954 | V | |
+| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0863 | 1.0863 | 1.0895 | V | |
+| Level error at 50 ns | 15 and 30 pF, 10 uA, 80 samples | 0.0 | 13.0 (15 pF), 0.6 (30 pF) | 32.9 | mV | 33 max |
+| Lowest level after the request | 15 and 30 pF, 10 uA, 80 samples | 1.0665 | 1.0877 (15 pF), 1.0863 (30 pF) | 1.113 | V | 1.067 min, missed in 1 sample |
+| Level error at 50 ns, 5 mA | 30 pF, `func` | 9.0 | 29.6 | 88.8 | mV | 33 max (own row), missed at ss_hot |
+| Lowest level, 5 mA | 30 pF, `func` | 1.030 | 1.079 | 1.093 | V | 1.067 min (own row), missed at ff_cold and ss_cold |
+| Up-hop settling, 10 uA | 1.1 to 1.4 V within 2%, 30 pF | 132 | 229 | 262 | ns | 300 max |
+| Up-hop settling, 5 mA | 1.1 to 1.4 V within 2%, 30 pF | 110 | 193 | 368 | ns | 300 max, missed at ss_hot |
+| Phase margin | both levels, 10 uA to 5 mA, 15 and 30 pF | 45.2 | 49.4 | 118.7 | deg | 45 min |
+| Phase margin, mid loads | 200 uA and 1 mA | 45.9 | 74.4 | 115.1 | deg | 45 min (own row) |
+| Phase margin of the hold and restore followers | 10 uA and 5 mA, 15 and 30 pF | 72.7 | 72.8 | 85.0 | deg | 45 min |
+| Output at 5 mA | VDD 1.71 V, ss, -40 and 85 C | 1.3799 | | 1.3802 | V | 1.37 min |
+| Level after start-up | supply ramp from 0 V | 1.3989 | 1.4045 | 1.4048 | V | 1.372 to 1.428 |
+| Model landing less transistors | tt, 15 and 30 pF | -1.03 | -0.88 (15 pF) | -0.88 | mV | 10 max |
+| Midpoint comparator offset, sigma | FIRE high, 20 samples, tt and ss_cold | 2.87 | 2.87 | 3.22 | mV | 3 max (own row), missed at ss_cold |
+| Midpoint comparator delay | worst of 40, 70 and 100 mV/ns | 0.48 | 0.52 | 0.53 | ns | 0.40 max (own row), missed |
+| Timer trip spread, sigma | 0.5 and 2 ns windows, 20 samples | 82 | 82 | 101 | ps | 60 max (own row), missed |
+| Dropper current spread, sigma/mean | 20 samples, tt and ss_cold | 3.70 | 3.70 | 3.94 | % | 3 max (own row), missed |
+| Held pass current error, 10 uA | read before TRIP | -1.18 | -1.13 | +0.82 | uA | +-2 (own row) |
+| Held pass current error, 5 mA | read before TRIP | -20.4 | -7.5 | +15.5 | % | +-2 (own row), missed |
+| Driver delay tau_ON | FIRE to full dropper current, by charge | 0.166 | 0.232 | 0.353 | ns | |
+| Replica delay t_rep | FIRE to REP, in the model bench | 1.457 | 1.783 | 2.145 | ns | |
+| Sequencer setup slack | routed, slow and fast, 5% derate | | 5.545 | | ns | 0 min |
+| Sequencer hold slack | routed, slow and fast, 5% derate | | 0.089 | | ns | 0 min |
+| Sequencer routing and DRC violations | routed | | 0 | | | 0 max |
+
+The whole-circuit function run (down-hop, up-hop, a rejected overlapping request and a hop
+at 5 mA, with the sequencer in d_cosim) counts no error at tt, ss_cold and ff_cold, and one
+at ss_hot, the 5 mA up-hop that settles after 300 ns. A reset during the hold phase brings
+VDDINT back within 1.7 to 4.8 mV of 1.4 V after 300 ns.
+
+## 5. Down-hop sequence
+
+A down-hop starts when the sequencer raises SEL_LO and FIRE on one clock edge. FIRE puts the
+regulator in its hold phase, turns the dropper on through the driver and starts the replica.
+The midpoint comparator asserts MID when VDDINT crosses VMID, and the timer raises TRIP when
+C2 reaches C1, which turns the dropper off. The loop closes a load-dependent delay after TRIP
+or when the sequencer lowers FIRE. The sequencer sees TRIP through two flip-flops, lowers FIRE
+and raises READY. A request while READY is low is rejected. If TRIP does not come within 8
+cycles, FIRE falls and ERR is set until reset. The up-hop lowers SEL_LO, and the regulator
+slews VDDINT to 1.4 V.
+
+Below 15 pF the fall to the midpoint is shorter than the replica delay, the C1 window
+closes, and the timer trips a comparator delay after MID. The landing then falls to 1.054 V
+at ss_cold and 1.058 V at ss_hot at 10 pF (`make landing`, transistors, no mismatch), below
+the 1.067 V that the specification asks for within its range of C_L.
+
+## 6. Typical curves
+
+The curves below were drawn by `make plots` from `signoff sim` runs at tt with the
+dropper, driver, replica and timer extracted and the other leaves on their schematics.
+
+The down-hop at 15 and 30 pF and 10 uA:
+
+![Down-hop](downhop_tt.png)
+
+The up-hop at 30 pF, 10 uA and 5 mA:
+
+![Up-hop](uphop_tt.png)
+
+The regulator's loop gain at 30 pF, 10 uA and 5 mA, at both levels:
+
+![Loop gain](loop_tt.png)
+
+The landing level against C_L from the model at the four corners, with the transistor
+figures at 10, 15 and 30 pF (`make landing`):
+
+![Landing against C_L](landing_vs_cl.png)
+
+## 7. Layout
+
+The dropper, driver, replica and timer are drawn in Magic (`layout/draw.tcl`), with C1 and C2
+as a common-centroid row with dummies and the dropper's units interleaved with its reference
+stack. Each signs off in a configuration of its own with zero DRC errors and an LVS match.
+The bounding boxes of the drawn cells (`make layout`) are listed below. The driver's area is
+mostly the 18 pF of MIM on its VGD rail, and the replica holds a copy of the driver.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| ad_dropper | 33.5 | 61.5 | 2056 |
+| ad_driver | 93.1 | 176.2 | 16407 |
+| ad_replica | 103.8 | 176.2 | 18283 |
+| ad_timer | 189.4 | 46.5 | 8817 |
+
+The amplifier, pass device, ladders, bias cell and midpoint comparator are not drawn. The
+routed sequencer holds 75 cells (12 flip-flops) in 799.5 um2 of cell area on a 70 by 70 um
+die (`flow/run.sh`).
+
+![Dropper](layout_ad_dropper.png)
+![Driver](layout_ad_driver.png)
+![Replica](layout_ad_replica.png)
+![Timer](layout_ad_timer.png)
+![Sequencer](seq_layout.png)
+
+## 8. Limitations
+
+The rows that the sign-off run still misses are listed in `signoff/pending` with their
+reasons, and `doc/failures.md` records what was tried for each. At the crossing of fast
+transistors and 85 C the regulator loses its light-load level (219 to 440 mV above 1.4 V at
+10 uA) and the down-hop fails, because the low-threshold pass device leaks more than the
+amplifier can cut off. That crossing lies inside the specified ranges of supply and
+temperature but outside the four sign-off corners, and it is listed as `crossing_ff_hot`.
+The timer's maximum on-time, which ends a hop whose midpoint never comes, is 15.3 ns at tt
+drawn against 12.2 ns on the schematic.
