@@ -63,9 +63,9 @@ echo "v50_v = $&v50_v"
 # design values
 # ----------------------------------------------------------------------------
 
-# the timer's maximum on-time (block bench timer_block, tt), which only
-# a hop that never reaches the midpoint uses
-T_MAX_ON = 12.2e-9
+# the drawn timer's maximum on-time (timer_block in the timer's own
+# configuration, tt), which only a hop that never reaches the midpoint uses
+T_MAX_ON = 15.3e-9
 
 # VMID's decoupling in the ladder, and Cc in the pass cell
 C_VMID = 5e-12

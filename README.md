@@ -51,7 +51,7 @@ testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 | ad_ota | VDD VSS INP INN G DRV FIRE TRIP IBN IADAPT HOP HOUT HFB ROUT RFB | NMOS pair with 1:10 mirrors, the phase switches, the 0.5 pF sample of G, complementary hold and restore followers whose outputs and inverting inputs are ports, and the join delay that makes HOP; 42 uA idle |
 | ad_pass | VDD VSS G DRV VOUT IADAPT HOP TRIP | pfet_01v8_lvt pass device of 42 fingers of 4 um, 20 of them on a gate held one Vsg above G during the hop, Cc 0.65 pF with Rz 44 kOhm, the 31 kOhm minimum load, a 1:84 adaptive-bias copy and a drain sensor (2/1 um low-threshold PMOS on VOUT, on in the hop) that lowers the held G by 4.6 mV at 1.95 V |
 | ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS pair 40/0.3 um, low-threshold loads 8/0.6 um, 175 uA more tail while FIRE is high; offset sigma 2.87 mV, t_dm 0.49 to 0.52 ns, 21.5 uA idle |
-| ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.8/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator with a 12/0.3 um pair, a two-gate trip path, a maximum on-time ramp (12.2 ns); trip spread sigma 116 ps |
+| ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.8/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator with a 12/0.3 um pair, a two-gate trip path, a maximum on-time ramp (12.2 ns on the schematic, 15.3 ns drawn); trip spread sigma 116 ps on the schematic, 82 ps drawn |
 | ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, and the rail's 3.6 uA source with 18 pF; tau_ON 0.29 ns drawn at ss_cold |
 | ad_dropper | D G S R | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack on R (16 in series of 16 units); 1.30 mA at 1.1 V |
 | ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.15/2.15 um, MOS rather than MIM so that t_rep follows the transistors |
@@ -192,7 +192,7 @@ transistors'. The parameters and their sources are listed below, with their valu
 | r, t_dt(W) | `model/timer_windows.sp`, the timer alone at eight windows from 0.1 to 2 ns, r from the 1 and 2 ns windows | 1.040; t_dt 0.32 to 0.49 ns |
 | I_held | `hold_sweep` (`ad_pass.sp`), the load's need at 1.1 V plus the held error at 10 uA | 44.2 uA |
 | t_close, creep after it | `downhop`, not modelled | 30.0 ns, 15.1 mV (15 pF) |
-| C_VMID, C_c, drains on VDDINT, maximum on-time | design values | 5 pF, 0.65 pF, 0.3 pF, 12.2 ns |
+| C_VMID, C_c, drains on VDDINT, maximum on-time | design values (the last from the drawn timer's `timer_block`) | 5 pF, 0.65 pF, 0.3 pF, 15.3 ns |
 
 The agreement at typical is given below (`make landing`, which runs `signoff sim
 signoff/autodrop.toml model --corner CORNER --at cload=10p,15p,30p -j 1`, with the dropper,
@@ -227,8 +227,8 @@ section 49); the drawn timer's wider comparator keeps t_dt between 0.19 and 0.74
 window and corner. At 10 pF the transistors' window closes at ss (MID comes before REP),
 and they land at 1.054 V (ss_cold) and 1.058 V (ss_hot). The model's level 50 ns after the
 request lies 1.4 mV (15 pF) and 0.3 mV (30 pF) above the transistors' at tt. The model takes
-the maximum on-time as 12.2 ns, the schematic's figure; the drawn timer's is 15.3 ns at tt.
-It matters only when MID never comes.
+the drawn timer's maximum on-time, 15.3 ns at tt, at every corner. It matters only when MID
+never comes.
 
 ## 3. Running it
 
