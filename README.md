@@ -140,8 +140,9 @@ CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 
 ff and 85 C, where the regulator loses its light-load level (`crossing_ff_hot` in
 `signoff/pending`). One whole-circuit down-hop at tt, 15 pF, takes 19 s of CPU on the
 schematic and 26 s with the four drawn blocks extracted and merged (`signoff sim ...
-downhop`, with and without `--schematic`). The specification check of `signoff run
-signoff/autodrop.toml` took 822 s on 8 cores.
+downhop`, with and without `--schematic`). In `.ci/run` on a clean clone with an empty HOME
+(8 cores) the specification check of `signoff/autodrop.toml` took 646 s, its planted faults
+42 s, and the whole CI run 960 s.
 
 ### 2.1 Landing model
 

@@ -21,8 +21,8 @@ The pins of the macro `autodrop` (`spice/autodrop.spice`) are listed below.
 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
-| VDD | supply | 1.71 to 1.95 V | 152 uA quiescent at 1.8 V and 27 C, plus the load current, plus about 1.4 mA during a down-hop |
-| VSS | ground | 0 V | returns the dropper current during a down-hop |
+| VDD | supply | 1.71 to 1.95 V | 152 uA quiescent at 1.8 V and 27 C, plus the load current, plus about 1.7 mA while FIRE is high (the midpoint comparator's 0.44 mA and the timer comparator's 1.25 mA at tt) |
+| VSS | ground | 0 V | returns the dropper current (1.3 to 1.4 mA) during a down-hop |
 | VREF | input | 1.400 V | two ladder strings of about 400 kOhm each (7 uA), to be driven through 100 Ohm or less |
 | IBIAS | input | 10 uA into the pin | NMOS diode of 16/4 um to VSS |
 | VDDINT | output | 1.4 V or 1.1 V | C_L of 15 to 30 pF, I_load of 10 uA to 5 mA |
