@@ -231,7 +231,8 @@ netlists with the dropper extracted.
 
 A review of the first cut found the faults below. Each gives its severity, the fix as built
 and the run that now covers it. Figures come from ``signoff run signoff/autodrop.toml``
-with the dropper, driver and replica extracted and the other blocks on their schematics.
+with the dropper, driver, replica and timer extracted and the other blocks on their
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -258,34 +259,37 @@ with the dropper, driver and replica extracted and the other blocks on their sch
      - The reference is a stack of 16 in series of 16 dropper units, drawn in the
        dropper's own array; the dropper has 256 units of 0.42/0.35 um; the bias cell's
        IBIAS mirror is 16/4 and 8/4 um.
-     - Row ``dropper_spread`` (``dropper_block``, 20 samples): 3.6% at tt, 3.85% at
+     - Row ``dropper_spread`` (``dropper_block``, 20 samples): 3.70% at tt, 3.94% at
        ss_cold from IBIAS; listed, the rest is the IBP line's 4/1 um mirror. ``downhop``:
-       every nominal 30 pF hop within 7.19 ns.
+       every nominal 30 pF hop within 7.26 ns.
    * - C3
      - Fixed delays eat the fall to the midpoint: the C1 window is 0.07 ns at ss_cold.
      - blocks downhop
-     - Timer with four 50 fF units for each capacitor and a two-gate trip path; driver with
-       a TRIP pull-down and a 24 um switch; replica loaded by nfet gates, so it follows the
-       transistors and not the MIM corner.
-     - ``downhop`` ``c1_window_ns`` at 15 pF: 0.53 ns or more at the nominal corners. t_dt
-       is 0.35 to 1.03 ns over corners and windows (``timer_block``), so tau_OFF + t_dm +
-       t_dt stays above 1.0 ns at ss_cold and ss_hot. Row ``timer_spread``: 157 and 176 ps
-       against 60 ps; listed (Design failures, section 40). Landing over the nominal corners
-       1.085 to 1.102 V, at 15 and 30 pF.
+     - Timer with four 50 fF units for each capacitor, a 12/0.3 um comparator pair and a
+       two-gate trip path; driver with a TRIP pull-down and a 24 um switch; replica loaded
+       by nfet gates, so it follows the transistors and not the MIM corner.
+     - ``downhop`` ``c1_window_ns`` at 15 pF: 0.52 ns or more at the nominal corners. The
+       drawn timer's t_dt is 0.26 to 0.96 ns over corners and windows of 0.5 to 5 ns
+       (``timer_block``, flat extraction), so tau_OFF + t_dm + t_dt stays above 1.0 ns at
+       ss_cold and ss_hot. Row ``timer_spread``: 82 and 101 ps against 60 ps; listed
+       (Design failures, sections 40 and 50). Landing over the nominal corners 1.086 to
+       1.095 V, at 15 and 30 pF.
    * - C4
      - The held pass current is trimmed for light load and is 12% low at 5 mA.
      - blocks heavy_landing, heavy_undershoot
      - The 20 switched fingers sit one Vsg above G during the hop, and the loop closes
        about 4 ns after TRIP at 5 mA. A sensed hold is not built.
-     - ``hold_sweep`` at 10 uA, 100 uA, 1 mA and 5 mA at every corner; rows
-       ``held_current_heavy`` (-21.4% to +15.7%) and ``held_current_light`` (-4.6 uA at
-       ff_cold) are listed.
+     - ``hold_sweep`` at 10 uA, 100 uA, 1 mA and 5 mA at every corner. Row
+       ``held_current_light`` is met (-1.18 to +0.82 uA) with a drain sensor that acts only
+       in the hop (Design failures, section 53); ``held_current_heavy`` (-20.4% to +15.5%)
+       is listed.
    * - C5
      - At the join the pass gate jumps about +0.10 V and the output creeps 18 mV.
      - degrades landing_50ns
      - Not fixed: the gate still jumps about +77 mV at the join (``func`` at tt).
-     - ``downhop`` ``v50_err_mv``: 13.1 mV at 15 pF and 0.8 mV at 30 pF at tt, 22.6 mV at
-       ss_hot, 15 pF, inside the landing budget at the nominal corners.
+     - ``downhop`` ``v50_err_mv``: 13.0 mV at 15 pF and 0.6 mV at 30 pF at tt, 16.0 mV at
+       ss_hot, 15 pF, inside the landing budget at the nominal corners; row
+       ``landing_50ns`` is met over 80 samples (worst 32.9 mV).
    * - C6
      - The sequencer's outputs reach the macro from ideal bridge edges.
      - test gap
@@ -328,7 +332,7 @@ Magic and an LVS match. The table gives what each run showed.
    * - ad_driver
      - one row over a metal2 channel, gate logic at the left with the NAND's PMOS and NMOS
        side by side, the switch pair last, 18 pF of MIM below
-     - ``gate_rise`` 0.286 ns at ss_cold against 0.3 ns
+     - ``gate_rise`` 0.287 ns at ss_cold against 0.3 ns
      - SIGNOFF PASS
    * - ad_replica
      - the drawn driver and dropper array placed whole, and a delay row whose loads are
@@ -338,7 +342,7 @@ Magic and an LVS match. The table gives what each run showed.
    * - ad_timer
      - sources interleaved ABBAABBA, comparator centre-symmetric, C1 and C2 in one
        common-centroid row DABBAABBAD with dummies
-     - ``timer_hold_without_mid`` 2 to 5 mV against 0.2 V
+     - ``timer_hold_without_mid`` 1.8 to 6.3 mV against 0.2 V
      - SIGNOFF PASS
 
 Every whole-circuit testbench of ``signoff/autodrop.toml`` simulates the dropper, the driver,

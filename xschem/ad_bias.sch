@@ -33,7 +33,7 @@ N 320 180 320 300 {}
 N 320 -100 320 120 {}
 T {16/4 and 8/4 um, large area so this
 mirror adds about 1% to the dropper
-current's spread} 150 170 0 0 0.15 0.15 {}
+current's spread (kit's coefficients)} 150 170 0 0 0.15 0.15 {}
 T {IBP to IBN
 ----------------------------------------} 240 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -24,10 +24,11 @@ T {C1: four 50 fF units, drawn with C2 as one
 common-centroid group with dummies} -40 830 0 0 0.15 0.15 {}
 T {MR1B holds C1 at VSS
 until REP} 460 830 0 0 0.15 0.15 {}
-T {MS2 23.8/1 trims C2 against C1 so the
-crossing lands on 2 t_mid - t_rep within
-60 ps from 0.5 to 5 ns windows; the pair's
-gate load sets the 1.3% over 23.5} 1060 520 0 0 0.15 0.15 {}
+T {MS2 23.8/1 trims C2 against C1, so the trip
+moves 40 ps against 2 t_mid - t_rep from 0.5
+to 2 ns windows (drawn, tt) and the replica
+takes the rest; the pair's gate load sets
+the 1.3% over 23.5} 1060 520 0 0 0.15 0.15 {}
 T {MR2B holds C2 at VSS until MID, so kicks
 from the comparator tail cannot build a
 false difference before MID} 1460 830 0 0 0.15 0.15 {}

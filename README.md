@@ -131,9 +131,9 @@ simulated on the extracted block.
 | Configuration | Row | Limit | Figure, drawn | Verdict |
 |---|---|---|---|---|
 | ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.31 to 1.33 mA over the corners | SIGNOFF PASS |
-| ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.286 ns at ss_cold, 14 ps margin | SIGNOFF PASS |
+| ad_driver | gate_rise (tau_ON) | 0.3 ns or less | 0.287 ns at ss_cold, 13 ps margin | SIGNOFF PASS |
 | ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.46 (ff_cold) to 2.15 ns (ss_hot) | SIGNOFF PASS |
-| ad_timer | timer_hold_without_mid | 0.2 V or less | 2 to 6 mV | SIGNOFF PASS |
+| ad_timer | timer_hold_without_mid | 0.2 V or less | 1.8 to 6.3 mV | SIGNOFF PASS |
 
 At the crossings of process, temperature, supply and passives (`make crossings`, outside
 CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 V, except at
@@ -197,8 +197,8 @@ transistors'. The parameters and their sources are listed below, with their valu
 
 The agreement at typical is given below (`make landing`, which runs `signoff sim
 signoff/autodrop.toml model --corner CORNER --at cload=10p,15p,30p -j 1`, with the dropper,
-driver, replica and timer extracted, no mismatch). One run takes 78 to 121 s of CPU over the
-corners, about 40 s of it in the down-hop. The row `model_agreement` gave the same figures
+driver, replica and timer extracted, no mismatch). One run at tt, 15 pF takes 60 s of CPU, about
+26 s of it in the down-hop (both timed on `signoff sim`). The row `model_agreement` gave the same figures
 at 15 and 30 pF in `signoff run`.
 
 | C_L | Model | Transistors | Difference | C1 window, model and transistors |
@@ -215,7 +215,7 @@ The other corners are listed below (`make landing`, plotted in `doc/landing_vs_c
 | ss_cold | +5.2 mV | +13.3 mV | +1.0 mV |
 | ff_cold | -3.0 mV | -1.0 mV | -0.4 mV |
 
-The model's C1 window is 0.05 to 0.16 ns shorter than the transistors', because the block
+The model's C1 window is 0.04 to 0.16 ns shorter than the transistors', because the block
 testbenches load FIRE, MID and TRIP otherwise than the core does. In a copy of the
 `downhop` deck with more measurements (tt, 15 pF, before the drawn timer was placed in the
 macro) the crossing came 74 ps later than in the model, because the dropper carried 1.25 mA
