@@ -76,14 +76,17 @@ PROCESS_tt := tt
 PROCESS_ss_hot  := ss
 PROCESS_ss_cold := ss
 PROCESS_ff_cold := ff
+PROCESS_ff_hot  := ff
 VDD_tt     := 1.80
 VDD_ss_hot := 1.71
 VDD_ss_cold := 1.71
 VDD_ff_cold := 1.95
+VDD_ff_hot := 1.95
 TEMP_tt    := 27
 TEMP_ss_hot := 85
 TEMP_ss_cold := -40
 TEMP_ff_cold := -40
+TEMP_ff_hot := 85
 
 .PHONY: block
 DRAWN      := $(patsubst xschem/%.sch,build/netlists/%.spice,$(wildcard xschem/ad_*.sch))
@@ -128,7 +131,7 @@ crossings: all
 # corner at a time, because each run holds two ngspice jobs (outside CI).
 # The agreement row stands at tt alone, so signoff's verdict at the other
 # corners is not the target's; the plot fails on a run that left no figures.
-LANDING_CORNERS := tt ss_hot ss_cold ff_cold
+LANDING_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 .PHONY: landing
 landing: all
 	rm -rf build/landing
