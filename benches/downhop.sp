@@ -18,10 +18,9 @@ xh vddint req req_lo rst_n sel_lo fire trip ready reject err harness cload={cloa
 
 .control
 save v(vddint) v(fire) v(trip) v(half) v(xh.xdut.trip_int) v(xh.xdut.mid)
-save v(xh.xdut.rep) v(xh.xdut.vmid)
+save v(xh.xdut.rep) v(xh.xdut.vmid) v(xh.xdut.hop)
 save i(v.xh.vdrop)
-save @m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xh.xdut.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8[id]
 tran 0.2n 470n
 wrdata downhop.txt v(vddint) v(fire) v(trip)
 .endc

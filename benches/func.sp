@@ -39,6 +39,7 @@ rheavy     heavy_load 0  {1.4/(5m - 10u)}
 
 .control
 save v(vddint) v(half) v(sel_lo) v(fire) v(trip) v(ready) v(reject) v(err) v(xh.xdut.rep)
+save v(xh.xdut.trip_int) v(xh.xdut.hop)
 tran 0.2n 1780n
 wrdata func.txt v(vddint) v(fire) v(trip) v(ready)
 .endc

@@ -41,7 +41,8 @@ def run_case(tmp_path, case, **values):
 # down-hop
 # ----------------------------------------------------------------------------
 
-DOWNHOP = {"FIRE_AT": "100n", "FIRE_END": "100.1n", "VMIN1": "1.09", "VMIN2": "1.12"}
+DOWNHOP = {"FIRE_AT": "100n", "FIRE_END": "100.1n", "VMIN1": "1.09", "VMIN2": "1.12",
+           "HOP_BACK": "1.8", "HOP_LOW": "0", "PEAK1": "1.16", "PEAK2": "1.14"}
 
 
 def test_downhop_known_answer(tmp_path):
@@ -55,8 +56,10 @@ def test_downhop_known_answer(tmp_path):
     assert got["vmid_cross_v"] == pytest.approx(1.249, abs=1e-4)
     assert got["v_release_v"] == pytest.approx(1.11945, abs=5e-4)
     assert got["v_release20_v"] == pytest.approx(1.104641, abs=2e-4)
-    assert got["ipass_pre_ua"] == pytest.approx(65.0, rel=1e-3)
+    assert got["ipass_pre_ua"] == pytest.approx(80.0, rel=1e-3)
     assert got["ipass_release_ua"] == pytest.approx(45.0, rel=1e-3)
+    assert got["close_ns"] == pytest.approx(75.0, abs=0.02)
+    assert got["peak_after_close_v"] == pytest.approx(1.16, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, second", [("1.09", "1.07"), ("1.07", "1.09")])
@@ -66,11 +69,30 @@ def test_downhop_lowest_in_both_orders(tmp_path, first, second):
     assert got["vmin_v"] == pytest.approx(1.07, abs=1e-4)
 
 
+@pytest.mark.parametrize("first, second", [("1.16", "1.14"), ("1.14", "1.16")])
+def test_downhop_peak_after_close_in_both_orders(tmp_path, first, second):
+    got = run_case(tmp_path, "measure_downhop.sp",
+                   **{**DOWNHOP, "PEAK1": first, "PEAK2": second})
+    assert got["peak_after_close_v"] == pytest.approx(1.16, abs=1e-4)
+
+
+@pytest.mark.parametrize("back, low", [
+    ("1.8", "1.8"),             # HOP stays high after TRIP
+    ("0", "0"),                 # HOP falls before TRIP only
+])
+def test_downhop_without_closing_reads_window_end(tmp_path, back, low):
+    got = run_case(tmp_path, "measure_downhop.sp",
+                   **{**DOWNHOP, "HOP_BACK": back, "HOP_LOW": low})
+    assert got["close_ns"] == pytest.approx(90.0, abs=0.02)
+    assert got["peak_after_close_v"] == pytest.approx(1.30, abs=1e-4)
+
+
 def test_downhop_without_request_gives_no_figure(tmp_path):
     got = run_case(tmp_path, "measure_downhop.sp",
                    **{**DOWNHOP, "FIRE_AT": "500n", "FIRE_END": "500.1n"})
     assert "t_hop_ns" not in got
     assert "v50_err_mv" not in got
+    assert "close_ns" not in got
 
 
 # ----------------------------------------------------------------------------
@@ -151,11 +173,42 @@ def test_reset_in_hold(tmp_path):
 # function checks
 # ----------------------------------------------------------------------------
 
+FUNC = {"DOWN50": "1.1", "PARK": "0", "HOP_LOW": "0", "HEAVY_HOP_LOW": "0",
+        "PEAK1": "1.16", "PEAK2": "1.14", "HEAVY1": "1.13", "HEAVY2": "1.12"}
+
+
 def test_function_all_checks_pass(tmp_path):
-    got = run_case(tmp_path, "measure_func.sp", DOWN50="1.1", PARK="0")
+    got = run_case(tmp_path, "measure_func.sp", **FUNC)
     assert got["errors"] == 0
     assert got["unknown_outputs"] == 0
     assert got["heavy_v50_err_mv"] == pytest.approx(0.0, abs=0.05)
+    assert got["close_ns"] == pytest.approx(14.0, abs=0.05)
+    assert got["peak_after_close_v"] == pytest.approx(1.16, abs=1e-4)
+    assert got["heavy_close_ns"] == pytest.approx(9.0, abs=0.05)
+    assert got["heavy_peak_after_close_v"] == pytest.approx(1.13, abs=1e-4)
+
+
+def test_function_peak_after_close_in_both_orders(tmp_path):
+    got = run_case(tmp_path, "measure_func.sp",
+                   **{**FUNC, "PEAK1": "1.14", "PEAK2": "1.16",
+                      "HEAVY1": "1.12", "HEAVY2": "1.13"})
+    assert got["peak_after_close_v"] == pytest.approx(1.16, abs=1e-4)
+    assert got["heavy_peak_after_close_v"] == pytest.approx(1.13, abs=1e-4)
+
+
+@pytest.mark.parametrize("light, heavy, close, peak, heavy_close, heavy_peak", [
+    ("1.8", "0", 94.0, 1.25, 9.0, 1.13),       # HOP stays high at 10 uA
+    ("0", "1.8", 14.0, 1.16, 94.0, 1.22),       # HOP stays high at 5 mA
+])
+def test_function_without_closing_reads_window_end(tmp_path, light, heavy, close, peak,
+                                                   heavy_close, heavy_peak):
+    got = run_case(tmp_path, "measure_func.sp",
+                   **{**FUNC, "HOP_LOW": light, "HEAVY_HOP_LOW": heavy})
+    assert got["close_ns"] == pytest.approx(close, abs=0.05)
+    assert got["peak_after_close_v"] == pytest.approx(peak, abs=1e-4)
+    assert got["heavy_close_ns"] == pytest.approx(heavy_close, abs=0.05)
+    assert got["heavy_peak_after_close_v"] == pytest.approx(heavy_peak, abs=1e-4)
+    assert got["errors"] == 0
 
 
 @pytest.mark.parametrize("down50, park, errors, unknown", [
@@ -164,6 +217,6 @@ def test_function_all_checks_pass(tmp_path):
     ("1.06", "0.9", 3, 1),      # 40 mV low, so also below 1.067 V, and parked
 ])
 def test_function_counts_each_failed_check(tmp_path, down50, park, errors, unknown):
-    got = run_case(tmp_path, "measure_func.sp", DOWN50=down50, PARK=park)
+    got = run_case(tmp_path, "measure_func.sp", **{**FUNC, "DOWN50": down50, "PARK": park})
     assert got["errors"] == errors
     assert got["unknown_outputs"] == unknown

@@ -32,10 +32,23 @@ let t_land = min(vecmin(time + (1 - faded)), t_end)
 meas tran v_land find v(vddint) at=$&t_land
 
 * pass current before the request and at the release
-let i_pass = (@m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xh.xdut.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_pass = @m.xh.xdut.xpass.xmm.msky130_fd_pr__pfet_01v8[id]
 let t_pre = t_req - 5e-9
 meas tran i_pre find i_pass at=$&t_pre
 meas tran i_rel find i_pass at=$&t_trip
+
+* loop closing after the release
+* HOP must be seen high after TRIP before its fall is taken, so a fall ahead of
+* TRIP never counts as the closing.
+let hop_high = (v(xh.xdut.hop) gt v(half)) * (time gt t_trip)
+let t_hop_high = min(vecmin(time + (1 - hop_high)), t_end)
+let hop_low = (v(xh.xdut.hop) lt v(half)) * (time gt t_hop_high)
+let t_close = min(vecmin(time + (1 - hop_low)), t_end)
+
+* without closing, peak from TRIP
+let closed = t_close lt t_end
+let t_peak_from = closed * t_close + (1 - closed) * t_trip
+meas tran v_peak max v(vddint) from=$&t_peak_from to=$&t_end
 
 * figures
 let t_hop_ns = (t_115 - t_req) * 1e9
@@ -49,6 +62,8 @@ let v_release_v = v_rel
 let v_release20_v = v_rel20
 let ipass_pre_ua = i_pre * 1e6
 let ipass_release_ua = i_rel * 1e6
+let close_ns = (t_close - t_trip) * 1e9
+let peak_after_close_v = v_peak
 echo "t_hop_ns = $&t_hop_ns"
 echo "v50_err_mv = $&v50_err_mv"
 echo "vmin_v = $&vmin_v"
@@ -60,4 +75,6 @@ echo "v_release_v = $&v_release_v"
 echo "v_release20_v = $&v_release20_v"
 echo "ipass_pre_ua = $&ipass_pre_ua"
 echo "ipass_release_ua = $&ipass_release_ua"
+echo "close_ns = $&close_ns"
+echo "peak_after_close_v = $&peak_after_close_v"
 .endc

@@ -16,6 +16,22 @@ meas tran reject_max max v(reject) from=360n to=385n
 meas tran sel_min min v(sel_lo) from=365n to=550n
 meas tran ready_at_reject max v(ready) from=365n to=372n
 
+* loop closing after the release
+* A closing that never comes reads as the end of the window. HOP must be seen
+* high after TRIP before its fall is taken, so a fall ahead of TRIP never counts.
+let t_down100 = t_down + 100e-9
+let trip_high = (v(xh.xdut.trip_int) gt v(half)) * (time gt t_down)
+let t_release = min(vecmin(time + (1 - trip_high)), t_down100)
+let hop_high = (v(xh.xdut.hop) gt v(half)) * (time gt t_release)
+let t_hop_high = min(vecmin(time + (1 - hop_high)), t_down100)
+let hop_low = (v(xh.xdut.hop) lt v(half)) * (time gt t_hop_high)
+let t_close = min(vecmin(time + (1 - hop_low)), t_down100)
+
+* without closing, peak from TRIP
+let closed = t_close lt t_down100
+let t_peak_from = closed * t_close + (1 - closed) * t_release
+meas tran v_close_peak max v(vddint) from=$&t_peak_from to=$&t_down100
+
 * ---------------------------------------------------------------------------
 * up-hop at 10 uA
 * ---------------------------------------------------------------------------
@@ -43,6 +59,21 @@ let t_heavy_down300 = t_heavy_down + 300e-9
 meas tran v_heavy_down50 find v(vddint) at=$&t_heavy_down50
 meas tran v_heavy_down300 find v(vddint) at=$&t_heavy_down300
 meas tran v_heavy_down_min min v(vddint) from=$&t_heavy_down to=$&t_heavy_down300
+
+* loop closing after the 5 mA release
+let t_heavy_down100 = t_heavy_down + 100e-9
+let trip_high = (v(xh.xdut.trip_int) gt v(half)) * (time gt t_heavy_down)
+let t_heavy_release = min(vecmin(time + (1 - trip_high)), t_heavy_down100)
+let hop_high = (v(xh.xdut.hop) gt v(half)) * (time gt t_heavy_release)
+let t_heavy_hop_high = min(vecmin(time + (1 - hop_high)), t_heavy_down100)
+let hop_low = (v(xh.xdut.hop) lt v(half)) * (time gt t_heavy_hop_high)
+let t_heavy_close = min(vecmin(time + (1 - hop_low)), t_heavy_down100)
+
+* without closing, peak from TRIP
+let closed = t_heavy_close lt t_heavy_down100
+let t_heavy_peak_from = closed * t_heavy_close + (1 - closed) * t_heavy_release
+meas tran v_heavy_close_peak max v(vddint) from=$&t_heavy_peak_from to=$&t_heavy_down100
+
 meas tran err_max max v(err) from=30n to=1780n
 
 * ---------------------------------------------------------------------------
@@ -91,6 +122,10 @@ let heavy_up_v300_v = v_heavy_up300
 let heavy_down_v300_v = v_heavy_down300
 let heavy_v50_err_mv = abs(v_heavy_down50 - 1.1) * 1e3
 let heavy_vmin_v = v_heavy_down_min
+let close_ns = (t_close - t_release) * 1e9
+let peak_after_close_v = v_close_peak
+let heavy_close_ns = (t_heavy_close - t_heavy_release) * 1e9
+let heavy_peak_after_close_v = v_heavy_close_peak
 echo "errors = $&errors"
 echo "down_v50_v = $&down_v50_v"
 echo "down_vmin_v = $&down_vmin_v"
@@ -103,5 +138,9 @@ echo "heavy_up_v300_v = $&heavy_up_v300_v"
 echo "heavy_down_v300_v = $&heavy_down_v300_v"
 echo "heavy_v50_err_mv = $&heavy_v50_err_mv"
 echo "heavy_vmin_v = $&heavy_vmin_v"
+echo "close_ns = $&close_ns"
+echo "peak_after_close_v = $&peak_after_close_v"
+echo "heavy_close_ns = $&heavy_close_ns"
+echo "heavy_peak_after_close_v = $&heavy_peak_after_close_v"
 echo "unknown_outputs = $&unknown_outputs"
 .endc

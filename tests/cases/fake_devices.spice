@@ -12,3 +12,7 @@ msky130_fd_pr__nfet_01v8 d g s b square_law w=10u l=1u
 .subckt sky130_fd_pr__pfet_01v8_lvt d g s b
 msky130_fd_pr__pfet_01v8_lvt d g s b square_law w=10u l=1u
 .ends
+
+.subckt sky130_fd_pr__pfet_01v8 d g s b
+msky130_fd_pr__pfet_01v8 d g s b square_law w=10u l=1u
+.ends
