@@ -14,12 +14,12 @@ xbuf_fire  FIRE   VSS VSS VDD VDD fire_int sky130_fd_sc_hd__buf_8
 
 * bias and references
 xbias      VDD VSS IBIAS ibn ibp                      ad_bias
-xladder    VDD VSS VREF sel_int vset vmid             ad_ladder
+xladder    VDD VSS VREF sel_int vset vmid vlo         ad_ladder
 
 * regulator, each follower closed on its own output here
-xota       VDD VSS FB vset g drv fire_int trip_int ibn iadapt hop
-+          hout hout rout rout ad_ota
-xpass      VDD VSS g drv VDDINT iadapt hop trip_int ad_pass
+xota       VDD VSS FB vset g drv fire_int ibn iadapt hop
++          hout hout rout rout fset ad_ota
+xpass      VDD VSS g drv VDDINT iadapt hop vlo fset ibn ad_pass
 
 * quick dropper and its timer
 xcmp       VDD VSS vmid VDDINT mid ibn fire_int       ad_cmp_mid

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -400 -1130 0 0 {name=p3 lab=VREF sim_pinnumber=3}
 C {devices/ipin.sym} -400 -1100 0 0 {name=p4 lab=SEL_LO sim_pinnumber=4}
 C {devices/opin.sym} -400 -1070 0 0 {name=p5 lab=VSET sim_pinnumber=5}
 C {devices/opin.sym} -400 -1040 0 0 {name=p6 lab=VMID sim_pinnumber=6}
+C {devices/opin.sym} -400 -1010 0 0 {name=p7 lab=VLO sim_pinnumber=7}
 N 0 -960 800 -960 {}
 C {devices/lab_pin.sym} 0 -960 0 0 {name=l1 lab=VREF}
 N 0 1400 860 1400 {}
@@ -149,7 +150,7 @@ C {devices/capa.sym} 500 -400 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="
 N 500 -460 500 -430 {}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l4 lab=VSS}
 N 500 -460 560 -460 {}
-C {devices/lab_pin.sym} 560 -460 0 1 {name=l5 lab=tap_lo}
+C {devices/lab_pin.sym} 560 -460 0 1 {name=l5 lab=VLO}
 T {5.5 pF on the 1.10 V tap, so the
 mux charge moves it under 1 mV} 300 -350 0 0 0.2 0.2 {}
 T {wire load} 510 -410 0 0 0.15 0.15 {}
@@ -194,7 +195,7 @@ C {devices/lab_pin.sym} 1520 300 0 1 {name=l18 lab=VDD}
 N 1420 270 1520 270 {}
 N 1420 330 1520 330 {}
 N 1340 330 1420 330 {}
-C {devices/lab_pin.sym} 1340 330 0 0 {name=l19 lab=tap_lo}
+C {devices/lab_pin.sym} 1340 330 0 0 {name=l19 lab=VLO}
 N 1200 160 1200 400 {}
 N 1200 400 1480 400 {}
 N 1480 400 1480 300 {}
