@@ -120,9 +120,9 @@ CROSSINGS  := benches/crossings/crossings.toml
 .PHONY: crossings
 crossings: all
 	signoff sim $(CROSSINGS) dropper_block driver_block replica_block timer_block \
-	    cmp_block ota_block hold_sweep --samples 0 -j 4 --out build/crossings/blocks \
+	    cmp_block ota_block hold_sweep pass_device --samples 0 -j 4 --out build/crossings/blocks \
 	    > build/crossings.blocks.txt; status=$$?; cat build/crossings.blocks.txt; exit $$status
-	signoff sim $(CROSSINGS) downhop --samples 0 --at cload=15p,30p --at iload=10u -j 4 \
+	signoff sim $(CROSSINGS) downhop --samples 0 --at cload=15p,30p --at iload=10u,1m,5m -j 4 \
 	    --out build/crossings/downhop > build/crossings.downhop.txt; \
 	    status=$$?; cat build/crossings.downhop.txt; exit $$status
 

@@ -42,7 +42,8 @@ def run_case(tmp_path, case, **values):
 # ----------------------------------------------------------------------------
 
 DOWNHOP = {"FIRE_AT": "100n", "FIRE_END": "100.1n", "VMIN1": "1.09", "VMIN2": "1.12",
-           "HOP_BACK": "1.8", "HOP_LOW": "0", "PEAK1": "1.16", "PEAK2": "1.14"}
+           "HOP_BACK": "1.8", "HOP_LOW": "0", "PEAK1": "1.16", "PEAK2": "1.14",
+           "TRIP_AT": "110n", "TRIP_END": "110.1n"}
 
 
 def test_downhop_known_answer(tmp_path):
@@ -85,6 +86,13 @@ def test_downhop_without_closing_reads_window_end(tmp_path, back, low):
                    **{**DOWNHOP, "HOP_BACK": back, "HOP_LOW": low})
     assert got["close_ns"] == pytest.approx(90.0, abs=0.02)
     assert got["peak_after_close_v"] == pytest.approx(1.30, abs=1e-4)
+
+
+def test_downhop_without_trip_reads_window(tmp_path):
+    got = run_case(tmp_path, "measure_downhop.sp",
+                   **{**DOWNHOP, "TRIP_AT": "400n", "TRIP_END": "400.1n"})
+    assert got["close_ns"] == pytest.approx(100.0, abs=0.02)
+    assert got["peak_after_close_v"] == pytest.approx(1.40, abs=1e-4)
 
 
 def test_downhop_without_request_gives_no_figure(tmp_path):

@@ -3,8 +3,8 @@
 
 * The regulator settles at 1.4 V on a resistive load. FIRE then starts the
 * hold, and VDDINT is pulled to 1.1 V by a testbench source standing in for
-* the dropper, so the held current is read at exactly 1.1 V just before TRIP.
-.param iload=10u fire_t=40n trip_t=48n
+* the dropper, so the held current is read at exactly 1.1 V.
+.param iload=10u fire_t=40n
 
 * ----------------------------------------------------------------------------
 * supplies, bias and reference
@@ -16,7 +16,7 @@ iibias     vdd       ibias     10u
 vvref      vref_src  0         1.4
 rvref      vref_src  vref      100
 xbias      vdd 0 ibias ibn ibp                    ad_bias
-xladder    vdd 0 vref fire vset vmid              ad_ladder
+xladder    vdd 0 vref fire vset vmid vlo          ad_ladder
 
 * ----------------------------------------------------------------------------
 * phase lines, 100 ps edges
@@ -24,15 +24,13 @@ xladder    vdd 0 vref fire vset vmid              ad_ladder
 
 vfire      fire_src  0         pwl(0 0 {fire_t} 0 {fire_t + 0.1n} {vdd})
 rfire      fire_src  fire      100
-vtrip      trip_src  0         pwl(0 0 {trip_t} 0 {trip_t + 0.1n} {vdd})
-rtrip      trip_src  trip      100
 
 * ----------------------------------------------------------------------------
 * regulator and load
 * ----------------------------------------------------------------------------
 
-xota       vdd 0 vddint vset g drv fire trip ibn iadapt hop hout hout rout rout ad_ota
-xpass      vdd 0 g drv vddint iadapt hop trip ad_pass
+xota       vdd 0 vddint vset g drv fire ibn iadapt hop hout hout rout rout fset ad_ota
+xpass      vdd 0 g drv vddint iadapt hop vlo fset ibn ad_pass
 cload      vddint    0         30p
 rload      vddint    0         {1.4/iload}
 

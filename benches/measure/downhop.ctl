@@ -45,9 +45,10 @@ let t_hop_high = min(vecmin(time + (1 - hop_high)), t_end)
 let hop_low = (v(xh.xdut.hop) lt v(half)) * (time gt t_hop_high)
 let t_close = min(vecmin(time + (1 - hop_low)), t_end)
 
-* without closing, peak from TRIP
+* without closing, peak from TRIP; without TRIP, from the request
 let closed = t_close lt t_end
-let t_peak_from = closed * t_close + (1 - closed) * t_trip
+let tripped = t_trip lt t_end
+let t_peak_from = tripped * (closed * t_close + (1 - closed) * t_trip) + (1 - tripped) * t_req
 meas tran v_peak max v(vddint) from=$&t_peak_from to=$&t_end
 
 * figures
@@ -62,7 +63,7 @@ let v_release_v = v_rel
 let v_release20_v = v_rel20
 let ipass_pre_ua = i_pre * 1e6
 let ipass_release_ua = i_rel * 1e6
-let close_ns = (t_close - t_trip) * 1e9
+let close_ns = (tripped * (t_close - t_trip) + (1 - tripped) * (t_end - t_req)) * 1e9
 let peak_after_close_v = v_peak
 echo "t_hop_ns = $&t_hop_ns"
 echo "v50_err_mv = $&v50_err_mv"

@@ -12,13 +12,15 @@
 * 75 ns after TRIP. VDDINT bumps to 1.30 V at 182 ns, before the closing, to
 * @PEAK1@ V at 188 ns, to @PEAK2@ V at 193 ns and to 1.35 V at 206 ns, after
 * the window ends at 200.05 ns. With no fall after TRIP the closing reads
-* 90 ns and the peak from TRIP is 1.30 V.
+* 90 ns and the peak from TRIP is 1.30 V. With TRIP at @TRIP_AT@ instead of
+* 110 ns, outside the window, the closing reads the whole 100 ns window and
+* the peak is taken from the request, 1.40 V.
 * ----------------------------------------------------------------------------
 
 .subckt fake_core
 vmid       mid       0   pwl(0 0 106n 0 106.1n 1.8)
 vrep       rep       0   pwl(0 0 103n 0 103.1n 1.8)
-vtrip      trip_int  0   pwl(0 0 110n 0 110.1n 1.8)
+vtrip      trip_int  0   pwl(0 0 @TRIP_AT@ 0 @TRIP_END@ 1.8)
 vhop       hop       0   pwl(0 0 100n 0 100.1n 1.8 106n 1.8 106.1n 0 108n 0 108.1n @HOP_BACK@
 +                            185n @HOP_BACK@ 185.1n @HOP_LOW@)
 vvmid      vmid      0   1.249
