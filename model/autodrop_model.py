@@ -41,7 +41,7 @@ class Parameters:
     t_dt_window: list          # C1 windows at which t_dt was measured
     t_dt: list                 # timer comparator and trip path delay at those windows
     t_max_on: float            # REP to TRIP without MID
-    c_miller: float            # Cc, whose top plate is driven back to G after TRIP
+    c_miller: float            # charge-returning Cc, driven back to G only after TRIP
     t_close: float             # FIRE to the loop closing (FIRE's fall)
     creep_close: float         # VDDINT from the loop closing to 50 ns after FIRE
 

@@ -39,7 +39,7 @@ echo "tau_on_q_ns = $&tau_on_q_ns"
 REGULATOR_LEVELS = """
 let v_high_v = v(vout)
 let v_mid_v = v(vmid)
-let i_pass_ua = (@m.xpass.xmm.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpass.xma.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let i_pass_ua = @m.xpass.xmm.msky130_fd_pr__pfet_01v8[id]*1e6
 echo "v_high_v = $&v_high_v"
 echo "v_mid_v = $&v_mid_v"
 echo "i_pass_ua = $&i_pass_ua"
@@ -69,11 +69,11 @@ T_MAX_ON = 15.3e-9
 
 # VMID's decoupling in the ladder, and Cc in the pass cell
 C_VMID = 5e-12
-C_MILLER = 0.65e-12
+C_MILLER = 0.8e-12
 
 # drains and wiring on VDDINT: the core's 100 fF wire load, the dropper's
-# and pass device's drains (estimate, 0.3 pF in all)
-C_EXTRA = 0.3e-12
+# drains and the pass device's drains and gate overlap (estimate, 0.42 pF)
+C_EXTRA = 0.42e-12
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +192,9 @@ def parameters_from(blocks):
         mid_offset=0.0,
         dropper_v=[1.1, 1.4],
         dropper_i=[driver["i_drop_1v1_ma"] * 1e-3, driver["i_drop_1v4_ma"] * 1e-3],
-        c_extra=C_EXTRA,
+        # Cc's top plate follows G through the hop, so Cc is discharged with
+        # VDDINT and returns no charge after the release
+        c_extra=C_EXTRA + C_MILLER,
         r_load=r_load,
         i_held=1.1 / r_load + hold["held_err_ua_10u"] * 1e-6,
         tau_on=driver["tau_on_q_ns"] * 1e-9,
@@ -204,7 +206,7 @@ def parameters_from(blocks):
         t_dt_window=[window * 1e-9 for window in windows],
         t_dt=[delay * 1e-9 for delay in t_dt],
         t_max_on=T_MAX_ON,
-        c_miller=C_MILLER,
+        c_miller=0.0,
         t_close=downhop["t_close_ns"] * 1e-9,
         creep_close=downhop["creep_close_mv"] * 1e-3,
     )
