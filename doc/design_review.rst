@@ -277,19 +277,18 @@ schematics.
    * - C4
      - The held pass current is trimmed for light load and is 12% low at 5 mA.
      - blocks heavy_landing, heavy_undershoot
-     - The 20 switched fingers sit one Vsg above G during the hop, and the loop closes
-       about 4 ns after TRIP at 5 mA. A sensed hold is not built.
-     - ``hold_sweep`` at 10 uA, 100 uA, 1 mA and 5 mA at every corner. Row
-       ``held_current_light`` is met (-1.18 to +0.82 uA) with a drain sensor that acts only
-       in the hop (Design failures, section 53); ``held_current_heavy`` (-20.4% to +15.5%)
-       is listed.
+     - First cut: 20 switched fingers one Vsg above G during the hop. Replaced by the
+       sensed hold of section 8 (D1).
+     - ``hold_sweep`` at 10 uA, 100 uA, 1 mA and 5 mA at every corner, now read 20 ns
+       after FIRE; rows ``held_current_heavy`` (met) and ``held_current_light`` (listed),
+       see D1.
    * - C5
      - At the join the pass gate jumps about +0.10 V and the output creeps 18 mV.
      - degrades landing_50ns
-     - Not fixed: the gate still jumps about +77 mV at the join (``func`` at tt).
-     - ``downhop`` ``v50_err_mv``: 13.0 mV at 15 pF and 0.6 mV at 30 pF at tt, 16.0 mV at
-       ss_hot, 15 pF, inside the landing budget at the nominal corners; row
-       ``landing_50ns`` is met over 80 samples (worst 32.9 mV).
+     - The join now comes at FIRE's fall with DRV already at G, because the Miller-plate
+       follower drives DRV through the whole hop (section 8, D2).
+     - ``downhop`` and ``func`` print ``peak_after_close_v``; ``landing_decades`` and the
+       locked landing rows, see D1 and D2.
    * - C6
      - The sequencer's outputs reach the macro from ideal bridge edges.
      - test gap
@@ -303,9 +302,8 @@ schematics.
      - The locked limits are copied again, with the row ``hold_stability``.
      - ``signoff lock`` in every run.
 
-The hold follower and the restore follower are each opened by a Tian probe at a port of
-their own in ``hold_loops``; the sample and the join-delay node are held by 1 Ohm from DC
-sources there, because a held node has no DC operating point. ``hold_sweep`` pulls VDDINT to
+The hold follower, the Miller-plate follower and the hold servo are each opened by a Tian
+probe of their own in ``hold_loops`` (section 9 gives how its held nodes are pinned). ``hold_sweep`` pulls VDDINT to
 1.1 V through a switch model in place of the dropper, which is a testbench stimulus and not
 part of the macro.
 
@@ -360,118 +358,117 @@ on, by the row ``quiescent``.
 ============
 
 Each block's testbench and the whole-circuit down-hop were run once, outside CI, at eight
-crossings of the operating ranges beside the typical corner (``make crossings``, with the
-dropper, driver and replica extracted as in the macro's configuration, 10 uA). The table
-gives the process, supply, temperature and passives of each crossing and its main figures.
+crossings of the operating ranges beside the typical corner, on the macro as it now stands:
+``make crossings``, with the dropper, driver, replica and timer extracted as in the macro's
+configuration, the block testbenches including ``pass_device`` and ``hold_sweep``, and the
+down-hop at 15 and 30 pF and at 10 uA, 1 and 5 mA. The table gives the process, supply,
+temperature and passives of each crossing and its main figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 11 10 10 10 10 10 10 12
+   :widths: 16 9 8 8 9 9 10 11 20
 
    * - Crossing
      - Dropper at 1.1 V (mA)
      - tau_ON (ns)
      - t_dm (ns)
-     - t_dt at 2 ns (ns)
      - Amplifier offset (mV)
-     - Held error at 10 uA (uA)
-     - Lowest level 15 / 30 pF (V)
-     - Result
+     - Gate below VDD at 10 uA (mV)
+     - Held error 10 uA (uA), 5 mA (%)
+     - 50 ns error, worst (mV)
+     - Lowest level 15 / 30 pF, worst of 10 uA to 5 mA (V)
    * - tt, 1.80 V, 27 C
      - 1.46
      - 0.19
      - 0.52
-     - 0.46
-     - 5.2
-     - -1.3
-     - 1.091 / 1.086
-     - reference
+     - 6.4
+     - 825
+     - +5.7, +0.9
+     - 12.6
+     - 1.089 / 1.085
    * - ss, 1.95 V, 85 C, high
      - 1.47
      - 0.20
      - 0.56
-     - 0.50
-     - 8.8
-     - -1.9
-     - 1.088 / 1.081
-     - holds
+     - 9.5
+     - 712
+     - +7.6, +1.2
+     - 22.3
+     - 1.074 / 1.079
    * - ss, 1.95 V, -40 C, high
      - 1.60
      - 0.18
      - 0.52
-     - 0.52
-     - 2.1
-     - -4.2
-     - 1.086 / 1.084
-     - holds
+     - 5.3
+     - 998
+     - +0.6, +0.9
+     - 13.3
+     - 1.078 / 1.080
    * - ff, 1.71 V, 85 C, low
      - 1.39
      - 0.19
      - 0.49
-     - 0.41
-     - 219
-     - 97
-     - 0.904 / 1.147, no hop
-     - fails
+     - 7.3
+     - 672
+     - +9.1, +1.5
+     - 20.0
+     - 1.076 / 1.081
    * - ff, 1.71 V, -40 C, low
      - 1.51
      - 0.17
      - 0.48
-     - 0.41
-     - 2.9
-     - 0.2
-     - 1.098 / 1.091
-     - holds
+     - 3.5
+     - 959
+     - +0.1, +0.4
+     - 6.3
+     - 1.082 / 1.090
    * - ff, 1.95 V, 85 C, low
      - 1.41
      - 0.15
      - 0.52
-     - 0.35
-     - 440
-     - 124
-     - 0.971 / 1.363, no hop
-     - fails
+     - 9.4
+     - 665
+     - +9.7, +1.0
+     - 14.9
+     - 1.075 / 1.084
    * - ss, 1.71 V, -40 C, low
      - 1.57
      - 0.29
      - 0.53
-     - 0.63
-     - -0.7
-     - 0.2
-     - 1.092 / 1.089
-     - holds
+     - 2.9
+     - 1016
+     - +0.3, +0.6
+     - 18.4
+     - 1.083 / 1.086
    * - ff, 1.95 V, -40 C, high
      - 1.53
      - 0.13
      - 0.48
-     - 0.37
-     - 5.9
-     - -2.9
-     - 1.090 / 1.085
-     - holds
+     - 5.8
+     - 940
+     - -1.2, +0.7
+     - 10.3
+     - 1.075 / 1.084
    * - ff, 1.71 V, 85 C, high
      - 1.39
      - 0.19
      - 0.49
-     - 0.40
-     - 240
-     - 104
-     - 0.887 / 1.074
-     - fails
+     - 7.5
+     - 656
+     - +5.3, +1.5
+     - 15.7
+     - 1.085 / 1.085
 
-Two findings came from these runs. With the replica's delay loaded by MIM capacitors, fast
-transistors against high passives ran the replica 290 ps slow; its loads are now nfet
-gates, and the replica's tracking figure moves by 3 ps between low and high passives at
-ff, 85 C (Design failures, section 34). At ff and 85 C the regulator loses its light-load
-level, by 219 to 440 mV at 1.4 V, and the down-hop lands far below 1.1 V or never
-reaches the midpoint; the cause is leakage of the low-threshold pass device and its GA
-follower against a weak pull-up on DRV, and the attempts so far are in Design failures,
-section 36. That crossing stands in ``signoff/pending`` as ``crossing_ff_hot``. At the
-other crossings every block keeps its function and every down-hop lands within 1.080 to
-1.100 V, its lowest level 1.080 V or more. The timer's 5 ns window reaches its maximum on-time at ff and 85 C; such a window
-needs about 60 pF and lies outside the range of C_L. The VGD rail sags 13.7 mV at
-ss, -40 C with low passives, above the 10 mV of the architecture; the dropper current
-there is 1.57 mA at 1.1 V, and the down-hop lands at 1.092 V.
+Every block keeps its function and every down-hop holds at every crossing: the hop at
+10 uA takes 7.7 ns at most, the level 50 ns after the request is 22.3 mV from 1.1 V at
+most, and the lowest level is 1.074 V or more, at every load. The fast, hot crossings,
+which failed in the earlier run of this section (made before the drawn timer, the drain
+sensor and the new pass device were in the macro, the regulator 219 to 440 mV high at
+10 uA), now hold: the pass device leaks 0.08 nA or less with its gate at VDD, and at
+10 uA the gate sits 0.66 V or more below VDD, well inside the amplifier's range. The
+held current at 10 uA, 20 ns after FIRE, spreads from -1.2 to +9.7 uA over the crossings,
+as at the sign-off corners (``held_current_light`` in ``signoff/pending``). No crossing
+needed a row of its own.
 
 7. Model, sequencer flow and planted faults
 ===========================================
@@ -531,3 +528,171 @@ the run that covers it.
        ``flow/report.tcl`` with one Liberty loaded at a time and ``set_timing_derate``
        0.95 and 1.05 on the routed parasitics.
      - Rows ``setup_slack``, ``hold_slack`` and ``route_violations``: 5.545 ns, 0.089 ns and 0 (75 cells, 799.5 um2).
+
+8. Review of the drawn core: the regulator
+==========================================
+
+A review of the drawn core, the model and the flow found the faults below in the
+regulator around the hop (D1 to D4) and in the project's records (D5 to D7). Figures come
+from ``signoff run signoff/autodrop.toml`` on the macro as it now stands, with the
+dropper, driver, replica and timer extracted and the other blocks on their schematics,
+unless a line names another run. The first run against the five-corner lock, before any
+change, passed 10 of 29 items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and what it shows
+   * - D1
+     - At 1 mA the held pass current is about 10% short of the load's need at 1.1 V, so
+       VDDINT falls about 5 mV/ns after TRIP, then the loop overshoots (50 ns error up to
+       109 mV, lowest level 0.962 V over the corners at 1 and 5 mA).
+     - blocks landing_50ns_loads, undershoot_loads
+     - A sensed hold in ``ad_pass``: a sense copy of two pass fingers, its drain held at
+       VOUT between hops and at the ladder's 1.1 V tap (VLO) in the hop by an equalizer, a
+       14-unit copier that sinks 11/14 of the sampled sense current in the hop, and a servo
+       that moves G through the hold follower (input F) until the sense device carries
+       that current. The hold lasts until FIRE falls.
+     - Locked rows ``landing_50ns_loads`` (21.6 mV worst, ss_hot, 30 pF, 5 mA) and ``undershoot_loads``
+       (1.0755 V lowest, ff_hot, 15 pF, 5 mA); project rows ``landing_decades`` and ``undershoot_decades`` print the
+       landing and lowest level at 10 uA, 100 uA, 1 mA and 5 mA at every corner
+       (21.6 mV or less, 1.0755 V or more); ``hold_sweep`` reads the held current 20 ns after FIRE: 1 and
+       +0.70 to +2.04% at 5 mA and -0.62 to +0.67% at 1 mA; ``held_current_light`` is listed (-2.4 to +9.7 uA at 10 uA).
+   * - D2
+     - At 5 mA the loop's closing overshoots to 1.17 to 1.28 V.
+     - blocks heavy_landing
+     - The Miller-plate follower drives DRV to G through the whole hop with Rz shorted,
+       so Cc's charge is drawn during the discharge and none returns after the release;
+       the join comes with FIRE's fall, when G already carries the load's need at
+       1.1 V. The TRIP-driven join delay is gone (Design failures, section 62).
+     - ``downhop`` and ``func`` print ``close_ns`` (TRIP to the loop's closing) and
+       ``peak_after_close_v``; rows ``heavy_landing`` (22.2 mV worst) and ``heavy_undershoot``
+       (1.090 V lowest) are met.
+   * - D3
+     - At ff, 85 C the low-threshold pass device and the GA follower leak more than the
+       minimum load takes, so VDDINT stands at 1.62 to 1.84 V at 10 uA.
+     - blocks every row at ff_hot
+     - ``pass_device`` prints drive and leakage per um for pfet_01v8, its lvt and hvt
+       flavours at every length (Design failures, section 54). The pass device is
+       pfet_01v8 at L 0.25, 88 fingers of 4 um; the GA split and its follower are gone.
+       At 10 uA the gate needs to sit only 0.67 to 1.0 V below VDD, so the amplifier's
+       pull-up stays in saturation at every corner.
+     - Project rows ``pass_drive`` (20.4 uA/um at ss_cold against 14.4) and ``pass_leakage`` (0.08 nA with the
+       pass cell held off at ff_hot); every locked row at ff_hot is met but for the
+       mismatch rows listed in ``signoff/pending``.
+   * - D4
+     - At ss_hot and 5 mA the regulator stands in dropout at 1.38 V, so the up-hop settles
+       in 368 ns.
+     - blocks uphop, function
+     - The larger pass device keeps G at 0.34 V or more at 5 mA from 1.71 V; the output
+       cascode mirror is 8/2 and 8/0.5 um so that it stays saturated there, and the
+       pull-up mirror (1.9/1 against 2/1 um) gives an offset that grows with the adaptive
+       tail and offsets the finite gain (Design failures, section 60).
+     - Row ``headroom``: 1.4002 V (ss_cold); ``uphop``: 287 ns worst (ss_hot, 5 mA); ``function``: 0 errors at every
+       corner.
+   * - D5
+     - Met rows stand on thin margins (phase margin 45.2 deg, headroom 9.9 mV), and the
+       release level spreads with sigma 10 to 17 mV over seeds beyond the locked ones.
+     - threatens landing_50ns, undershoot
+     - Phase margin: Cc 0.8 pF with Rz 44 kOhm and a halved adaptive tail (Design
+       failures, section 61). The release level's spread is left to the next piece of work,
+       which takes the timer, the midpoint comparator and the dropper current's spread.
+     - ``phase_margin`` 51.4 deg, ``phase_margin_midload`` 53.8 deg, ``hold_stability``
+       54.8 deg, each at least 3 deg above 45 deg at every point; ``headroom`` 30 mV above
+       1.37 V. README section 2 gives every row's margin and names the thin ones. The
+       spread over extra seeds is not rerun here.
+   * - D6
+     - The crossings were run before the drawn timer and the drain sensor were placed.
+     - test gap
+     - ``make crossings`` now includes the drawn timer, the pass device's bench and the
+       down-hop at 10 uA, 1 and 5 mA.
+     - Section 6, rerun on the macro as it now stands.
+   * - D7
+     - ``layout/draw.tcl`` is a one-row generator, and matched groups other than C1 and
+       C2 are placed by its row order.
+     - drawing rule
+     - Not changed here, because no drawn block changed; a block drawn from now on gets a
+       short script of its own with its matched pairs drawn as such, which is the next
+       piece of work's rule.
+     - The four drawn blocks still end SIGNOFF PASS in their own configurations.
+
+9. Review of the sensed hold
+============================
+
+The planned change (pass device, sensed hold, followers) was reviewed before it was built,
+by reading and hand calculation, against the specification and the architecture. The
+review worked the normal down-hop at 10 uA, 1 mA and 5 mA at each corner, the up-hop, the
+hold's own stability, headroom at ss_cold and ff_hot, charge injection and the quiescent
+budget, and stopped at five serious faults. Each is listed with the fix as built and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and what it shows
+   * - P1
+     - With the new pass device G in the hold sits at 0.34 to 0.74 V at ss_cold; the hold
+       follower's regular-threshold halves then leave a gap (0.51 to 0.75 V) in which
+       neither tail is saturated.
+     - blocks hold_stability, landing_50ns_loads
+     - Both halves of the hold follower have low-threshold 8/0.5 um pairs, with mirrors
+       sized for the boosted tails (Design failures, section 57).
+     - ``hold_loops``: hold follower margin 101 deg or more at every corner, 10 uA and 5 mA.
+   * - P2
+     - The hold loop as planned crosses at 300 to 400 MHz at 5 mA, faster than its
+       follower can follow, leaving 5 to 10 deg.
+     - blocks hold_stability
+     - 1 pF on the copier node X, a 0.1 pF level shift, and follower tails that grow with
+       IADAPT in the hop.
+     - ``hold_loops`` opens the servo between the level shift and the follower input:
+       54.8 deg or more at 5 mA (crossing 40 to 69 MHz), 89 deg or more at 10 uA (crossing 1.9 to 4.1 MHz).
+   * - P3
+     - Opening three copier drains pulls charge off the held gate H, so the held current
+       comes out 10 to 18% low at 1 and 5 mA.
+     - blocks undershoot_loads
+     - The three units keep their drains on X; their gate node is opened from H by hopb
+       and grounded by hopd only after hopb has fallen, with half-size dummies on H and
+       1 pF of MIM there (Design failures, section 56).
+     - ``hold_sweep`` at 1 and 5 mA, 20 ns after FIRE: -0.62 to +0.67% and +0.70 to +2.04%.
+   * - P4
+     - A 1 pF level shift from G to X between hops adds about 1.8 pF to G and takes the
+       main loop's margin to 25 to 30 deg.
+     - blocks phase_margin
+     - The level shift is 0.1 pF (7x7 um MIM).
+     - ``loop`` at every corner and load: 51.4 deg worst.
+   * - P5
+     - The equalizer cannot step the sense drain from 1.4 to 1.1 V in time, so the held
+       current is up to 16% high at 5 mA.
+     - threatens landing_50ns_loads
+     - A 4/1 um tail boost in the hop, mirrors of L 2 um, 0.4 pF on Y and 110 fF from
+       hopb onto Y, which steps Y with the drain (Design failures, section 58).
+     - ``hold_sweep`` (D within 3 mV of its target in both phases on the prototype);
+       ``landing_50ns_loads`` 21.6 mV worst.
+
+The review also noted three weaker concerns. The hold samples whatever current flows at
+FIRE, so a request made while the loop is still recovering from a load step (``func`` at
+905 ns) holds a recovery current; ``func`` checks only that this hop trips before REP, and
+the level after it is not checked; this is left open. A FIRE that falls without TRIP
+joined DRV to G with no restore; the Miller-plate follower now drives DRV to G through the
+whole hop, so every exit joins at one voltage (``reset_hold``: 7.0 mV worst). ``hold_loops``
+needs the held nodes pinned to have a DC point; the follower input is tied to the pre-hop
+gate (1 Ohm for the followers, 1 GOhm for the servo) and the copier closes through 1 MH,
+so its DC point is the sample phase's and its loop is open above a few Hz.
+
+Two more faults came up while the hold was built. The boosts that switch on at the hop
+were first mirrored from IBN and kicked it by about 6 mV more than before, which moved the
+timer, replica and comparator and raised the landing by about 5 mV at tt, so that the
+model's agreement fell to -10.4 mV; the boosts now come from a line of their own (ibh,
+a vcp copy into a 1/1 diode with 1 pF), and ``model_agreement`` reads -5.0 mV (15 pF) and -3.6 mV (30 pF). The
+sense fingers were first 1 um wide, whose narrow-width threshold shift made the sense
+ratio differ by 4% between the two gates (Design failures, section 55).

@@ -18,26 +18,30 @@ and the sequencer is `rtl/ad_seq.sv`.
 
 ```
  VREF 1.40 V -> ad_ladder ---- VSET (1.40 or 1.10 V by SEL_LO) ----+
-                          ---- VMID (1.25 V, 5 pF) ----------+      |
- IBIAS 10 uA -> ad_bias -- IBN, IBP to every block           |      v
-                                                              |   ad_ota --DRV/G--> ad_pass --> VDDINT
-                                       VDDINT --> ad_cmp_mid <+      ^  hold and restore         |
-                                                    | MID             |  followers, HOP           |
- FIRE --> ad_replica -- REP --> ad_timer <----------+                 |                           |
-                                   | TRIP ------------------> phases of ad_ota and ad_pass        |
- FIRE, TRIP --> ad_driver -- G_DROP, VGD --> ad_dropper (NMOS, 1.3 mA, reference stack) ---------+
+                          ---- VLO (1.10 V tap) ---------------+   |
+                          ---- VMID (1.25 V, 5 pF) ------+     |   v
+ IBIAS 10 uA -> ad_bias -- IBN, IBP to every block       |     |  ad_ota --DRV, G--> ad_pass --> VDDINT
+                                                         |     |   ^ | hold and Miller-     |  |  |
+                                   VDDINT --> ad_cmp_mid <+    |   | | plate followers      |  |  |
+                                                | MID          +-- | F <-- sensed hold ---+  |  |
+ FIRE --> ad_replica -- REP --> ad_timer <------+              FIRE, HOP (hop phase)       |  |
+                                   | TRIP                                                  |  |
+ FIRE, TRIP --> ad_driver -- G_DROP, VGD --> ad_dropper (NMOS, 1.3 mA, reference stack) -----+--+
  ad_seq (SystemVerilog, 100 MHz): REQ, REQ_LO, TRIP -> SEL_LO, FIRE, READY, REJECT, ERR
 ```
-
-Between hops the amplifier, the pass device and the Miller capacitor Cc (0.65 pF, with a
-44 kOhm nulling resistor) form an ordinary regulator. FIRE starts the hold phase: the top
-plate of Cc floats, a hold follower keeps the pass gate on a sample taken at FIRE, and the
-gate of 20 of the pass device's 42 fingers is held one Vsg above the pass gate, so the held
-current roughly matches what the load draws at 1.1 V. The dropper sinks a nearly constant
-current, set by a stack of its own units that carries the VGD rail current, until the timer
-trips. In the restore phase that follows, a follower drives the top plate of Cc back to the
-gate. The loop closes a load-dependent delay after TRIP (about 4 ns at 5 mA) or when the
-sequencer lowers FIRE, whichever comes first.
+Between hops the amplifier, the pass device and the Miller capacitor Cc (0.8 pF, with a
+44 kOhm nulling resistor) form an ordinary regulator. FIRE starts the hold, which lasts
+until the sequencer lowers FIRE again, two or three clock cycles after TRIP. In the hold a
+sense copy of the pass device (two of its own fingers) sees the pass gate and a drain held
+at the ladder's 1.1 V tap, a current copier that sampled the sense current at 1.4 V before
+FIRE now sinks 11/14 of it, and a servo moves the pass gate through the hold follower
+until the two agree. Because the load is resistive, the pass device then carries exactly
+what the load draws at 1.1 V, at any load and corner. A second follower keeps the top
+plate of Cc at the gate's voltage through the whole hop, so Cc's charge is drawn during
+the discharge and nothing is left to return after the release. The dropper sinks a nearly
+constant current, set by a stack of its own units that carries the VGD rail current,
+until the timer trips. When FIRE falls, the amplifier, the gate and the top plate of Cc
+join at one voltage and the loop resumes.
 
 ### 1.1 Leaf cells
 
@@ -47,18 +51,20 @@ testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 | Leaf | Ports | Contents and figures |
 |---|---|---|
 | ad_bias | VDD VSS IBIAS IBN IBP | NMOS mirror 16/4 to 8/4 um on IBIAS and two 5 uA branches that make the IBN and IBP lines |
-| ad_ladder | VDD VSS VREF SEL_LO VSET VMID | two strings of 28 res_high_po units, a transmission-gate mux on VSET, 5 pF on VMID |
-| ad_ota | VDD VSS INP INN G DRV FIRE TRIP IBN IADAPT HOP HOUT HFB ROUT RFB | NMOS pair with 1:10 mirrors, the phase switches, the 0.5 pF sample of G, complementary hold and restore followers whose outputs and inverting inputs are ports, and the join delay that makes HOP; 42 uA idle |
-| ad_pass | VDD VSS G DRV VOUT IADAPT HOP TRIP | pfet_01v8_lvt pass device of 42 fingers of 4 um, 20 of them on a gate held one Vsg above G during the hop, Cc 0.65 pF with Rz 44 kOhm, the 31 kOhm minimum load, a 1:84 adaptive-bias copy and a drain sensor (2/1 um low-threshold PMOS on VOUT, on in the hop) that lowers the held G by 4.6 mV at 1.95 V |
+| ad_ladder | VDD VSS VREF SEL_LO VSET VMID VLO | two strings of 28 res_high_po units, a transmission-gate mux on VSET, 5 pF on VMID, the VSET string's decoupled 1.1 V tap brought out as VLO |
+| ad_ota | VDD VSS INP INN G DRV FIRE IBN IADAPT HOP HOUT HFB ROUT RFB F | NMOS pair with 1:10 mirrors and a wide-swing cascode output, HOP made from FIRE, the phase switches, and two complementary followers whose outputs and inverting inputs are ports: the hold follower (input F) drives G and the Miller-plate follower drives DRV to G through the hop; both are boosted in the hop, the first also by a copy of IADAPT |
+| ad_pass | VDD VSS G DRV VOUT IADAPT HOP VLO F IBN | pfet_01v8 pass device of 88 fingers of 4/0.25 um, a 1:88 adaptive-bias copy, Cc 0.8 pF with Rz 44 kOhm, the 31 kOhm minimum load, and the sensed hold: a 1:44 sense copy whose drain an equalizer holds at VOUT between hops and at VLO in the hop, a 14-unit current copier of which 3 units are cut in the hop, 1 pF of integrator on the copier node and a 0.1 pF level shift onto F |
 | ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS pair 40/0.3 um, low-threshold loads 8/0.6 um, 175 uA more tail while FIRE is high; offset sigma 2.87 mV, t_dm 0.49 to 0.52 ns, 21.5 uA idle |
 | ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.8/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator with a 12/0.3 um pair, a two-gate trip path, a maximum on-time ramp (12.2 ns on the schematic, 15.3 ns drawn); trip spread sigma 116 ps on the schematic, 82 ps drawn |
 | ad_driver | VDD VSS VGD FIRE TRIP G IBN | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, and the rail's 3.6 uA source with 18 pF; tau_ON 0.29 ns drawn at ss_cold |
 | ad_dropper | D G S R | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack on R (16 in series of 16 units); 1.30 mA at 1.1 V |
 | ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.15/2.15 um, MOS rather than MIM so that t_rep follows the transistors |
 
-Two ports differ from the first plan. The amplifier and the pass device share no SENSE line,
-because the hold holds the pass gate on its sample rather than a sensed current, and the
-midpoint comparator takes FIRE for its hop-only tail current.
+The ports differ from the first plan in three ways. The amplifier and the pass device
+share no SENSE line, because the sense device, its equalizer and the copier sit in the
+pass cell and hand the amplifier only the follower's input F. TRIP no longer reaches the
+regulator, because the hold ends with FIRE. The midpoint comparator takes FIRE for its
+hop-only tail current.
 
 ### 1.2 Drawn core
 
@@ -78,7 +84,7 @@ Pictures are in `doc/layout_*.png` (`make layout-png`).
 ## 2. Results
 
 The table below gives every row of the specification's sign-off check, with its figure at
-the typical corner (tt, 1.8 V, 27 C), its worst figure over the four corners and the
+the typical corner (tt, 1.8 V, 27 C), its worst figure over the five corners and the
 mismatch samples, and its margin. Every figure comes from `signoff run
 signoff/autodrop.toml` with the dropper, driver, replica and timer extracted (capacitance
 only) and the other blocks on their schematics; model_agreement compares the model with
@@ -87,46 +93,66 @@ miss stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps 
 tried. The datasheet, `doc/datasheet.md`, gives the same figures with their least, typical
 and greatest values and the curves.
 
-| Row | Limit | tt figure | Worst figure | Testbench | Status |
+| Row | Limit | tt figure | Worst figure | Margin | Status |
 |---|---|---|---|---|---|
-| downhop | 10 ns or less | 3.81 ns (15 pF), 7.12 ns (30 pF) | 7.26 ns (ss_hot, 30 pF) | downhop | met, 2.7 ns margin |
-| landing_50ns | 33 mV or less, 10 mismatch samples | 13.0 mV (15 pF), 0.6 mV (30 pF) | 32.9 mV (ss_hot, 15 pF, sample 8) | downhop | met, 0.1 mV margin |
-| undershoot | 1.067 V or more, 10 mismatch samples | 1.088 V (15 pF), 1.086 V (30 pF) | 1.0665 V (ss_cold, 15 pF, sample 4); 1 of 80 below | downhop | missed by 0.5 mV |
-| uphop | 300 ns or less | 229 ns (10 uA), 193 ns (5 mA) | 368 ns (ss_hot, 5 mA) | uphop | missed at ss_hot, 5 mA |
-| phase_margin | 45 deg or more | 49.4 deg | 45.2 deg (ff_cold, 30 pF, 10 uA, 1.1 V) | loop | met, 0.2 deg margin |
-| headroom | 1.37 V or more | (row at ss only) | 1.3799 V (ss_hot) | dropout | met, 9.9 mV margin |
-| quiescent | 160 uA or less | 152.3 uA | (row at tt only) | iq | met, 7.7 uA margin |
-| model_agreement | 10 mV or less | -0.9 mV (15 pF), -1.0 mV (30 pF) | (row at tt only) | model | met, 9.0 mV margin |
-| function_typical | 0 errors | 0 | | func | met |
-| function | 0 errors | 0 | 1 (ss_hot, the 5 mA up-hop) | func | missed at ss_hot |
-| hold_stability | 45 deg or more | 72.8 deg | 72.7 deg (ff_cold) | hold_loops | met, 27.7 deg margin |
-| startup | 1.372 to 1.428 V | 1.404 V | 1.399 V (lowest), 1.405 V (highest) | startup | met, 23 mV margin |
-| logic_bench | 0 failures | 0 | | logic (Icarus) | met |
-| logic_reset | 0 unknown outputs | 0 | | logic (Icarus) | met |
-| setup_slack | 0 ns or more | 5.545 ns (slow corner is the worse) | | flow | met |
-| hold_slack | 0 ns or more | 0.089 ns (fast corner is the worse) | | flow | met, 89 ps margin |
-| route_violations | 0 | 0 | | flow | met |
-| downhop_fast (stretch) | 5 ns or less | 3.81 ns (15 pF), 7.12 ns (30 pF) | | downhop | missed at 30 pF |
-| landing_tight (stretch) | 15 mV or less | 12.3 mV (15 pF), 13.7 mV (30 pF) | | downhop | met, 1.3 mV margin |
+| downhop | 10 ns or less | 3.88 ns (15 pF), 7.29 ns (30 pF) | 7.50 ns (ss_hot, 30 pF) | 2.50 ns | met |
+| landing_50ns | 33 mV or less, 10 mismatch samples | 11.4 mV (15 pF), 1.7 mV (30 pF), nominal | 47.5 mV (ss_hot, 15 pF, sample 10); 3 of 100 outside | -14.5 mV | missed, listed |
+| undershoot | 1.067 V or more, 10 mismatch samples | 1.0906 V (15 pF), 1.0876 V (30 pF), nominal | 1.0665 V (ss_cold, 15 pF, sample 8); 1 of 100 below | -0.5 mV | missed, listed |
+| landing_50ns_loads | 33 mV or less at 1 and 5 mA | 12.6, 0.7 mV (15 pF); 7.7, 3.2 mV (30 pF) | 21.6 mV (ss_hot, 30 pF, 5 mA) | 11.4 mV | met |
+| undershoot_loads | 1.067 V or more at 1 and 5 mA | 1.089, 1.091 V (15 pF); 1.085, 1.093 V (30 pF) | 1.0755 V (ff_hot, 15 pF, 5 mA) | 8.5 mV | met |
+| uphop | 300 ns or less | 192 ns (10 uA), 195 ns (5 mA) | 287 ns (ss_hot, 5 mA) | 13 ns | met, thin |
+| phase_margin | 45 deg or more | 55.0 deg (30 pF, 10 uA, 1.1 V) | 51.4 deg (ff_hot, 30 pF, 10 uA, 1.1 V) | 6.4 deg | met |
+| headroom | 1.37 V or more | (row at ss only) | 1.4002 V (ss_cold) | 30.2 mV | met |
+| quiescent | 160 uA or less | 154.1 uA | (row at tt only) | 5.9 uA | met, thin |
+| model_agreement | 10 mV or less | -5.0 mV (15 pF), -3.6 mV (30 pF) | (row at tt only) | 5.0 mV | met |
+| function_typical | 0 errors | 0 | | | met |
+| function | 0 errors | 0 | 0 at every corner | | met |
+| hold_stability | 45 deg or more | 60.2 deg | 54.8 deg (ss_hot, 15 pF, 5 mA, hold servo) | 9.8 deg | met |
+| startup | 1.372 to 1.428 V | 1.4057 V | 1.4024 V (lowest), 1.4085 V (highest) | 19.5 mV | met |
+| logic_bench | 0 failures | 0 | | | met |
+| logic_reset | 0 unknown outputs | 0 | | | met |
+| setup_slack | 0 ns or more | 5.545 ns (slow corner is the worse) | | 5.545 ns | met |
+| hold_slack | 0 ns or more | 0.089 ns (fast corner is the worse) | | 89 ps | met, thin |
+| route_violations | 0 | 0 | | | met |
+| downhop_fast (stretch) | 5 ns or less | 3.88 ns (15 pF), 7.29 ns (30 pF) | | | missed at 30 pF |
+| landing_tight (stretch) | 15 mV or less | 9.4 mV (15 pF), 12.4 mV (30 pF) | | 2.6 mV | met |
 
-The project keeps rows of its own, from a second review of the plan and from the review of
-the first cut. They are listed below in the same way.
+A row counts as thin when its margin is less than a tenth of its limit; for a row whose
+limit is a level (undershoot, headroom, start-up) the margin is set against the distance of
+the limit from the nominal level (33, 30 and 28 mV). Thin rows: uphop (4.4% of 300 ns,
+at ss_hot and 5 mA), quiescent (3.7% of 160 uA) and hold_slack, which has no scale of
+its own. The mismatch rows landing_50ns and undershoot miss through the release level's
+spread over the samples, which the timer, the midpoint comparator and the dropper
+current's spread set (their own rows below), and at 10 uA also through the hold's slow
+servo (section 1). They are listed in `signoff/pending`.
 
-| Row | Limit | tt figure | Worst figure | Testbench | Status |
+The project keeps rows of its own, from reviews of the plan and of the built macro. They
+are listed below in the same way.
+
+| Row | Limit | tt figure | Worst figure | Margin | Status |
 |---|---|---|---|---|---|
-| heavy_landing | 33 mV or less at 5 mA | 29.6 mV | 88.8 mV (ss_hot) | func | missed at ss_hot |
-| heavy_undershoot | 1.067 V or more at 5 mA | 1.079 V | 1.030 V (ff_cold) | func | missed at ff_cold and ss_cold |
-| phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 74.4 deg | 45.9 deg (ss_cold, 1 mA, 30 pF) | loop | met, 0.9 deg margin |
-| reset_in_hold | 28 mV or less | 1.9 mV | 4.8 mV (ff_cold) | reset_hold | met, 23 mV margin |
-| midpoint_offset | sigma 3 mV or less, 20 samples | 2.87 mV | 3.22 mV (ss_cold) | cmp_block | missed at ss_cold |
-| midpoint_delay | 0.40 ns or less | 0.52 ns | 0.53 ns (ss_hot) | cmp_block | missed |
-| timer_spread | sigma 60 ps or less, 20 samples | 82 ps | 101 ps (ss_cold) | timer_ratio, drawn timer | missed |
-| dropper_spread | sigma/mean 3% or less, 20 samples | 3.70% | 3.94% (ss_cold) | dropper_block | missed |
-| held_current_heavy | within 2% at 5 mA | -7.5% | -20.4% (ff_cold) | hold_sweep | missed |
-| held_current_light | within 2 uA at 10 uA | -1.13 uA | -1.18 uA (ff_cold) | hold_sweep | met, 0.8 uA margin |
+| heavy_landing | 33 mV or less at 5 mA | 3.2 mV | 22.2 mV (ss_hot) | 10.8 mV | met |
+| heavy_undershoot | 1.067 V or more at 5 mA | 1.0965 V | 1.0902 V (ff_hot) | 23.2 mV | met |
+| phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 73.5 deg (30 pF, 1 mA, 1.4 V) | 53.8 deg (ss_cold, 1 mA, 30 pF) | 8.8 deg | met |
+| landing_decades | 33 mV or less at 10 uA, 100 uA, 1 and 5 mA | 11.4, 6.5, 12.6, 0.7 mV (15 pF) | 21.6 mV (ss_hot, 30 pF, 5 mA) | 11.4 mV | met |
+| undershoot_decades | 1.067 V or more at the same loads | 1.091, 1.093, 1.089, 1.091 V (15 pF) | 1.0755 V (ff_hot, 15 pF, 5 mA) | 8.5 mV | met |
+| reset_in_hold | 28 mV or less | 5.5 mV | 7.0 mV (ff_hot) | 21.0 mV | met |
+| pass_drive | 14.4 uA/um or more at ss | (row at ss only) | 20.4 uA/um (ss_cold) | 6.0 uA/um | met |
+| pass_leakage | 5 uA or less at ff_hot | (row at ff_hot only) | 0.08 nA | 5 uA | met |
+| held_current_heavy | within 2% at 5 mA, 20 ns after FIRE | +0.93% | +2.04% (ss_hot) | -0.04% | missed, listed |
+| held_current_light | within 2 uA at 10 uA, 20 ns after FIRE | +5.7 uA | +9.7 uA (ff_hot) | -7.7 uA | missed, listed |
+| midpoint_offset | sigma 3 mV or less, 20 samples | 2.87 mV | 3.22 mV (ss_cold) | -0.22 mV | missed, listed |
+| midpoint_delay | 0.40 ns or less | 0.52 ns | 0.53 ns (ss_hot) | -0.13 ns | missed, listed |
+| timer_spread | sigma 60 ps or less, 20 samples | 82 ps | 101 ps (ss_cold) | -41 ps | missed, listed |
+| dropper_spread | sigma/mean 3% or less, 20 samples | 3.70% | 3.94% (ss_cold) | -0.94% | missed, listed |
+
+The down-hop prints the time from TRIP to the loop's closing and the peak of VDDINT after
+it (`close_ns`, `peak_after_close_v`): the loop closes 22 to 27 ns after TRIP, as the
+sequencer lowers FIRE, and the peak after it is 1.112 V at tt, 15 pF and 10 uA, and
+1.135 V at tt, 15 pF and 5 mA (the `func` run: 1.145 V at ss_hot, 5 mA).
 
 The drawn blocks have configurations of their own, each with one row on the block alone,
-simulated on the extracted block.
+simulated on the extracted block. They did not change here.
 
 | Configuration | Row | Limit | Figure, drawn | Verdict |
 |---|---|---|---|---|
@@ -136,13 +162,10 @@ simulated on the extracted block.
 | ad_timer | timer_hold_without_mid | 0.2 V or less | 1.8 to 6.3 mV | SIGNOFF PASS |
 
 At the crossings of process, temperature, supply and passives (`make crossings`, outside
-CI) every block keeps its function and the down-hop lands within 1.080 to 1.100 V, except at
-ff and 85 C, where the regulator loses its light-load level (`crossing_ff_hot` in
-`signoff/pending`). One whole-circuit down-hop at tt, 15 pF, takes 19 s of CPU on the
-schematic and 26 s with the four drawn blocks extracted and merged (`signoff sim ...
-downhop`, with and without `--schematic`). In `.ci/run` on a clean clone with an empty HOME
-(8 cores) the specification check of `signoff/autodrop.toml` took 646 s, its planted faults
-42 s, and the whole CI run 960 s.
+CI, section 6 of `doc/design_review.rst`) every block keeps its function and every
+down-hop at 10 uA, 1 and 5 mA lands and holds: the hop at 10 uA within 7.7 ns, the level 50 ns after the request within 22.3 mV of 1.1 V and the lowest level at 1.074 V or more. One whole-circuit down-hop
+at tt, 15 pF and 10 uA takes 27 s of CPU with the four drawn blocks extracted (`signoff
+sim signoff/autodrop.toml downhop`). CI_TIMES_PLACEHOLDER
 
 ### 2.1 Landing model
 
@@ -164,18 +187,18 @@ t_MID   = t_x + t_dm(dV/dt at t_x)
 W       = max(t_MID - t_REP, 0)             C1 window
 t_TRIP  = t_MID + r W + t_dt(W)
 V_land  = V(t_TRIP + tau_OFF)
-V_50    = V(t_close) + C_c (V_H - V_land)/C + creep after t_close
+V_50    = V(t_close) + creep after t_close
 ```
 
 With t_REP = tau_ON + tau_OFF + 2 t_dm + t_dt, r = 1 and a constant t_dt, a constant
 current lands on 2 V_M - V_H = 1.100 V, a resistive discharge from 1.4 V lands on
 V_M^2/V_H = 1.116 V, and an offset V_os of the midpoint comparator moves the landing by
 -2 V_os (`tests/test_model.py`). The bench sets V_os to zero, because t_dm is measured from
-the crossing itself and so holds the comparator's own systematic offset. The level 50 ns
-after the request adds the held current against the load and the charge of Cc, whose top
-plate floated during the hop, until the loop closes at FIRE's fall. The regulator's
-settling after that is not modelled, and its creep is taken from the `downhop` testbench of
-the same run.
+the crossing itself and so holds the comparator's own systematic offset. Cc's top plate
+follows G through the hop, so Cc is discharged with VDDINT (it counts in C) and returns no
+charge after the release. The level 50 ns after the request adds the held current against
+the load until the loop closes at FIRE's fall. The regulator's settling after that is not
+modelled, and its creep is taken from the `downhop` testbench of the same run.
 
 The command bench `model` (`model/bench.py`) runs the block testbenches below at signoff's
 corner, writes `parameters.json` into its run folder, runs the whole-circuit `downhop` at
@@ -184,52 +207,49 @@ transistors'. The parameters and their sources are listed below, with their valu
 
 | Parameter | Testbench (deck) | tt |
 |---|---|---|
-| V_H, V_M before the request, R_L | `ota_block` (`ad_ota.sp`), with VDDINT, VMID and the pass current printed | 1.4045 V, 1.2493 V, 24.2 kOhm |
+| V_H, V_M before the request, R_L | `ota_block` (`ad_ota.sp`), with VDDINT, VMID and the pass current printed | 1.4057 V, 1.2493 V, 24.2 kOhm |
 | Q_kick | `cmp_block` (`ad_cmp_mid.sp`) | 16.4 fC |
 | I_D at 1.1 and 1.4 V, after the VGD sag | `driver_block` (`ad_driver.sp`) | 1.320, 1.389 mA |
 | tau_ON, tau_OFF, charge-equivalent | `driver_block`, with the charge after FIRE and after TRIP integrated | 0.232, 0.191 ns |
 | t_REP | `replica_delay` (`ad_replica_delay.sp`) | 1.783 ns |
 | t_dm at 40, 70, 100 mV/ns | `cmp_block` | 0.523, 0.507, 0.493 ns |
 | r, t_dt(W) | `model/timer_windows.sp`, the timer alone at eight windows from 0.1 to 2 ns, r from the 1 and 2 ns windows | 1.040; t_dt 0.32 to 0.49 ns |
-| I_held | `hold_sweep` (`ad_pass.sp`), the load's need at 1.1 V plus the held error at 10 uA | 44.2 uA |
-| t_close, creep after it | `downhop`, not modelled | 30.0 ns, 15.1 mV (15 pF) |
-| C_VMID, C_c, drains on VDDINT, maximum on-time | design values (the last from the drawn timer's `timer_block`) | 5 pF, 0.65 pF, 0.3 pF, 15.3 ns |
+| I_held | `hold_sweep` (`ad_pass.sp`), the load's need at 1.1 V plus the held error at 10 uA, 20 ns after FIRE | 51.0 uA |
+| t_close, creep after it | `downhop`, not modelled | 30.0 ns, 0.1 mV (15 pF) |
+| C_VMID, C_c, drains on VDDINT, maximum on-time | design values (the last from the drawn timer's `timer_block`); the drains' 0.42 pF is an estimate | 5 pF, 0.8 pF, 0.42 pF, 15.3 ns |
 
 The agreement at typical is given below (`make landing`, which runs `signoff sim
 signoff/autodrop.toml model --corner CORNER --at cload=10p,15p,30p -j 1`, with the dropper,
-driver, replica and timer extracted, no mismatch). One run at tt, 15 pF takes 60 s of CPU, about
-26 s of it in the down-hop (both timed on `signoff sim`). The row `model_agreement` gave the same figures
-at 15 and 30 pF in `signoff run`.
+driver, replica and timer extracted, no mismatch). One run at tt, 15 pF takes 88 s of CPU,
+27 s of it in the down-hop (both timed on `signoff sim`). The row `model_agreement` gave the
+same figures at 15 and 30 pF in `signoff run`.
 
 | C_L | Model | Transistors | Difference | C1 window, model and transistors |
 |---|---|---|---|---|
-| 10 pF | 1.0800 V | 1.0871 V | -7.1 mV | 0.121, 0.159 ns |
-| 15 pF | 1.0868 V | 1.0877 V | -0.9 mV | 0.700, 0.774 ns |
-| 30 pF | 1.0853 V | 1.0863 V | -1.0 mV | 2.442, 2.524 ns |
+| 10 pF | 1.0926 V | 1.0934 V | -0.7 mV | 0.243, 0.204 ns |
+| 15 pF | 1.0857 V | 1.0906 V | -5.0 mV | 0.832, 0.818 ns |
+| 30 pF | 1.0841 V | 1.0876 V | -3.6 mV | 2.594, 2.632 ns |
 
 The other corners are listed below (`make landing`, plotted in `doc/landing_vs_cl.png`).
 
 | Corner | 10 pF | 15 pF | 30 pF |
 |---|---|---|---|
-| ss_hot | +6.1 mV | -0.7 mV | -4.1 mV |
-| ss_cold | +5.2 mV | +13.3 mV | +1.0 mV |
-| ff_cold | -3.0 mV | -1.0 mV | -0.4 mV |
+| ss_hot | +14.7 mV | -4.2 mV | -5.0 mV |
+| ss_cold | +15.9 mV | +4.0 mV | -2.1 mV |
+| ff_cold | -9.8 mV | -4.9 mV | -1.4 mV |
+| ff_hot | -7.6 mV | -5.1 mV | -2.4 mV |
 
-The model's C1 window is 0.04 to 0.16 ns shorter than the transistors', because the block
-testbenches load FIRE, MID and TRIP otherwise than the core does. In a copy of the
-`downhop` deck with more measurements (tt, 15 pF, before the drawn timer was placed in the
-macro) the crossing came 74 ps later than in the model, because the dropper carried 1.25 mA
-at TRIP against 1.32 mA in `driver_block`, the replica delay was 1.733 ns against 1.802 ns,
-and t_dm 0.458 ns against 0.498 ns. At ss_cold, 15 pF, the model's window is 0.40 ns against the
-transistors' 0.52 ns, near a dip of t_dt (0.52 ns at a 0.4 ns window, 0.61 ns at 0.5 ns), and
-its landing is 13.3 mV high. With the schematic
-timer t_dt collapsed to 0.1 ns or less below windows of 0.25 to 0.5 ns (Design failures,
-section 49); the drawn timer's wider comparator keeps t_dt between 0.19 and 0.74 ns at every
-window and corner. At 10 pF the transistors' window closes at ss (MID comes before REP),
-and they land at 1.054 V (ss_cold) and 1.058 V (ss_hot). The model's level 50 ns after the
-request lies 1.4 mV (15 pF) and 0.3 mV (30 pF) above the transistors' at tt. The model takes
-the drawn timer's maximum on-time, 15.3 ns at tt, at every corner. It matters only when MID
-never comes.
+Within the specified range of C_L the model agrees within 5.1 mV at every corner. At 10 pF
+the transistors' window closes at ss (MID comes about with REP), and they land at
+1.063 V (ss_hot) and 1.058 V (ss_cold), below the model. The transistors' landing lies a
+few mV above the model's at 15 and 30 pF: in the core the boosts that switch on with the
+hop still kick IBN a little through the cells that share it, which the block testbenches
+do not see (design review, section 9). The model's level 50 ns after the request lies
+16 mV (15 pF) and 8 mV (30 pF) below the transistors' at tt, because the model takes the
+held current 20 ns after FIRE as constant from the start, while at 10 uA the hold's servo
+starts from a larger error and is still settling (Design failures, section 59). The model
+takes the drawn timer's maximum on-time, 15.3 ns at tt, at every corner. It matters only
+when MID never comes.
 
 ## 3. Running it
 

@@ -10,9 +10,9 @@ reference. The timer measures the time from the request to the midpoint (1.25 V)
 repeats it on C2 and shortens it by a replica of the driver and comparator delays, so a
 constant-current discharge lands on 2 V_M - V_H = 1.100 V.
 
-The macro contains the regulator (amplifier, PMOS pass device, Miller network with its hold
-and restore followers), the reference ladders, the bias cell, the midpoint comparator, the
-timer, the driver, the dropper and the delay replica. The hop sequencer (`rtl/ad_seq.sv`,
+The macro contains the regulator (amplifier, PMOS pass device, Miller network, the sensed
+hold of the pass current and its two followers), the reference ladders, the bias cell, the
+midpoint comparator, the timer, the driver, the dropper and the delay replica. The hop sequencer (`rtl/ad_seq.sv`,
 100 MHz) is synthesised and routed on its own and drives SEL_LO and FIRE.
 
 ## 2. Pins
@@ -21,7 +21,7 @@ The pins of the macro `autodrop` (`spice/autodrop.spice`) are listed below.
 
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
-| VDD | supply | 1.71 to 1.95 V | 152 uA quiescent at 1.8 V and 27 C, plus the load current, plus about 1.7 mA while FIRE is high (the midpoint comparator's 0.44 mA and the timer comparator's 1.25 mA at tt) |
+| VDD | supply | 1.71 to 1.95 V | 154 uA quiescent at 1.8 V and 27 C, plus the load current, plus about 1.7 mA while FIRE is high (the midpoint comparator's 0.44 mA and the timer comparator's 1.25 mA at tt) and the regulator's hop boosts (about 0.3 mA at 10 uA by their tail sizes, an estimate; more under load) |
 | VSS | ground | 0 V | returns the dropper current (1.3 to 1.4 mA) during a down-hop |
 | VREF | input | 1.400 V | two ladder strings of about 400 kOhm each (7 uA), to be driven through 100 Ohm or less |
 | IBIAS | input | 10 uA into the pin | NMOS diode of 16/4 um to VSS |
@@ -33,8 +33,8 @@ The pins of the macro `autodrop` (`spice/autodrop.spice`) are listed below.
 ## 3. Operating conditions
 
 The macro is specified over the conditions below. The sign-off corners are tt (1.80 V,
-27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.95 V, -40 C), with
-the kit's resistors and capacitors high at ss and low at ff.
+27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_cold (1.95 V, -40 C) and ff_hot
+(1.95 V, 85 C), with the kit's resistors and capacitors high at ss and low at ff.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ the kit's resistors and capacitors high at ss and low at ff.
 
 ## 4. Electrical characteristics
 
-The table gives each figure at tt (typ) and its least and greatest value over the four
+The table gives each figure at tt (typ) and its least and greatest value over the five
 corners and, where a row has them, the fixed-seed mismatch samples (min, max). Unless a line
 says otherwise the figures come from `signoff run signoff/autodrop.toml` on the netlists of
 that run: the dropper, driver, replica and timer extracted from their layout (capacitance
@@ -57,49 +57,54 @@ figure outside its limit is marked "missed".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Quiescent current | dropper idle, tt only | | 152.3 | | uA | 160 max |
-| Dropper current | VDDINT 1.1 V, after the VGD sag | 1.320 | 1.320 | 1.411 | mA | |
-| Down-hop time, 15 pF | request to 1.115 V, 10 uA | 3.58 | 3.81 | 3.99 | ns | 10 max |
-| Down-hop time, 30 pF | request to 1.115 V, 10 uA | 6.74 | 7.12 | 7.26 | ns | 10 max |
-| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0877 | 1.0877 | 1.0954 | V | |
-| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0863 | 1.0863 | 1.0895 | V | |
-| Level error at 50 ns | 15 and 30 pF, 10 uA, 80 samples | 0.0 | 13.0 (15 pF), 0.6 (30 pF) | 32.9 | mV | 33 max |
-| Lowest level after the request | 15 and 30 pF, 10 uA, 80 samples | 1.0665 | 1.0877 (15 pF), 1.0863 (30 pF) | 1.113 | V | 1.067 min, missed in 1 sample |
-| Level error at 50 ns, 5 mA | 30 pF, `func` | 9.0 | 29.6 | 88.8 | mV | 33 max (own row), missed at ss_hot |
-| Lowest level, 5 mA | 30 pF, `func` | 1.030 | 1.079 | 1.093 | V | 1.067 min (own row), missed at ff_cold and ss_cold |
-| Up-hop settling, 10 uA | 1.1 to 1.4 V within 2%, 30 pF | 132 | 229 | 262 | ns | 300 max |
-| Up-hop settling, 5 mA | 1.1 to 1.4 V within 2%, 30 pF | 110 | 193 | 368 | ns | 300 max, missed at ss_hot |
-| Phase margin | both levels, 10 uA to 5 mA, 15 and 30 pF | 45.2 | 49.4 | 118.7 | deg | 45 min |
-| Phase margin, mid loads | 200 uA and 1 mA | 45.9 | 74.4 | 115.1 | deg | 45 min (own row) |
-| Phase margin of the hold and restore followers | 10 uA and 5 mA, 15 and 30 pF | 72.7 | 72.8 | 85.0 | deg | 45 min |
-| Output at 5 mA | VDD 1.71 V, ss, -40 and 85 C | 1.3799 | | 1.3802 | V | 1.37 min |
-| Level after start-up | supply ramp from 0 V | 1.3989 | 1.4045 | 1.4048 | V | 1.372 to 1.428 |
-| Model landing less transistors | tt, 15 and 30 pF | -1.03 | -0.88 (15 pF) | -0.88 | mV | 10 max |
+| Quiescent current | dropper idle, tt only | | 154.1 | | uA | 160 max |
+| Down-hop time, 15 pF | request to 1.115 V, 10 uA | 3.67 | 3.88 | 4.08 | ns | 10 max |
+| Down-hop time, 30 pF | request to 1.115 V, 10 uA | 6.88 | 7.29 | 7.50 | ns | 10 max |
+| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0847 | 1.0906 | 1.0988 | V | |
+| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0859 | 1.0876 | 1.0887 | V | |
+| Level error at 50 ns, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 0.1 | 11.4 (15 pF, 10 uA) | 21.6 | mV | 33 max |
+| Lowest level, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 1.0755 | 1.0906 (15 pF, 10 uA) | 1.099 | V | 1.067 min |
+| Level error at 50 ns, mismatch | 15 and 30 pF, 10 uA, 100 samples | 0.1 | | 47.5 | mV | 33 max, missed in 3 samples |
+| Lowest level, mismatch | 15 and 30 pF, 10 uA, 100 samples | 1.0665 | | 1.122 | V | 1.067 min, missed in 1 sample |
+| Loop closing after TRIP | FIRE's fall, `downhop` at tt, nominal and samples | 21.6 | 26.4 (15 pF) | 27.0 | ns | |
+| Peak after the loop closes | tt, 15 pF, 10 uA and 5 mA | | 1.114, 1.135 | | V | |
+| Up-hop settling, 10 uA | 1.1 to 1.4 V within 2%, 30 pF | 132 | 192 | 245 | ns | 300 max |
+| Up-hop settling, 5 mA | 1.1 to 1.4 V within 2%, 30 pF | 138 | 195 | 287 | ns | 300 max |
+| Phase margin | both levels, 10 uA and 5 mA, 15 and 30 pF | 51.4 | 55.0 | 124.8 | deg | 45 min |
+| Phase margin, mid loads | 200 uA and 1 mA | 53.8 | 73.5 | 122.6 | deg | 45 min (own row) |
+| Phase margin in the hop | hold follower, Miller-plate follower, hold servo; 10 uA and 5 mA | 54.8 | 60.2 | 90.1 | deg | 45 min |
+| Output at 5 mA | VDD 1.71 V, ss, -40 and 85 C | 1.4002 | | 1.4039 | V | 1.37 min |
+| Level after start-up | supply ramp from 0 V | 1.4024 | 1.4057 | 1.4085 | V | 1.372 to 1.428 |
+| Model landing less transistors | tt, 15 and 30 pF | -4.96 | -4.96 (15 pF) | -3.58 | mV | 10 max |
+| Held pass current error, 5 mA | 20 ns after FIRE | +0.70 | +0.93 | +2.04 | % | +-2 (own row), missed at ss_hot |
+| Held pass current error, 1 mA | 20 ns after FIRE | -0.62 | +0.58 | +0.67 | % | |
+| Held pass current error, 10 uA | 20 ns after FIRE | -2.4 | +5.7 | +9.7 | uA | +-2 (own row), missed |
+| Pass device drive | pfet_01v8, L 0.25, gate 0.25 V, 1.4 V out, ss | 20.4 | | 27.3 | uA/um | 14.4 min (own row) |
+| Pass device leakage | gate at VDD, ff, 85 C, 1.95 V | | | 0.08 | nA | 5 uA max (own row) |
 | Midpoint comparator offset, sigma | FIRE high, 20 samples, tt and ss_cold | 2.87 | 2.87 | 3.22 | mV | 3 max (own row), missed at ss_cold |
 | Midpoint comparator delay | worst of 40, 70 and 100 mV/ns | 0.48 | 0.52 | 0.53 | ns | 0.40 max (own row), missed |
 | Timer trip spread, sigma | 0.5 and 2 ns windows, 20 samples | 82 | 82 | 101 | ps | 60 max (own row), missed |
 | Dropper current spread, sigma/mean | 20 samples, tt and ss_cold | 3.70 | 3.70 | 3.94 | % | 3 max (own row), missed |
-| Held pass current error, 10 uA | read before TRIP | -1.18 | -1.13 | +0.82 | uA | +-2 (own row) |
-| Held pass current error, 5 mA | read before TRIP | -20.4 | -7.5 | +15.5 | % | +-2 (own row), missed |
-| Driver delay tau_ON | FIRE to full dropper current, by charge | 0.166 | 0.232 | 0.353 | ns | |
-| Replica delay t_rep | FIRE to REP, in the model bench | 1.457 | 1.783 | 2.145 | ns | |
 | Sequencer setup slack | routed, slow and fast, 5% derate | | 5.545 | | ns | 0 min |
 | Sequencer hold slack | routed, slow and fast, 5% derate | | 0.089 | | ns | 0 min |
 | Sequencer routing and DRC violations | routed | | 0 | | | 0 max |
 
 The whole-circuit function run (down-hop, up-hop, a rejected overlapping request and a hop
-at 5 mA, with the sequencer in d_cosim) counts no error at tt, ss_cold and ff_cold, and one
-at ss_hot, the 5 mA up-hop that settles after 300 ns. A reset during the hold phase brings
-VDDINT back within 1.7 to 4.8 mV of 1.4 V after 300 ns.
+at 5 mA, with the sequencer in d_cosim) counts no error at any corner; its 5 mA down-hop
+is 0.1 to 22.2 mV off 1.1 V at 50 ns and never below 1.090 V. A reset during the hold
+phase brings VDDINT back within 2.6 to 7.0 mV of 1.4 V after 300 ns.
 
 ## 5. Down-hop sequence
 
 A down-hop starts when the sequencer raises SEL_LO and FIRE on one clock edge. FIRE puts the
 regulator in its hold phase, turns the dropper on through the driver and starts the replica.
-The midpoint comparator asserts MID when VDDINT crosses VMID, and the timer raises TRIP when
-C2 reaches C1, which turns the dropper off. The loop closes a load-dependent delay after TRIP
-or when the sequencer lowers FIRE. The sequencer sees TRIP through two flip-flops, lowers FIRE
-and raises READY. A request while READY is low is rejected. If TRIP does not come within 8
+In the hold the pass current is servoed to what the load draws at 1.1 V: a sense copy of
+the pass device, its drain held at the ladder's 1.1 V tap, is compared with 11/14 of its own
+current sampled at 1.4 V before FIRE, and the hold follower moves the pass gate until the
+two agree. A second follower keeps the top plate of Cc at the gate's voltage. The midpoint
+comparator asserts MID when VDDINT crosses VMID, and the timer raises TRIP when C2 reaches
+C1, which turns the dropper off. The sequencer sees TRIP through two flip-flops, lowers FIRE
+and raises READY, and the regulator's loop closes as FIRE falls. A request while READY is low is rejected. If TRIP does not come within 8
 cycles, FIRE falls and ERR is set until reset. The up-hop lowers SEL_LO, and the regulator
 slews VDDINT to 1.4 V.
 
@@ -125,7 +130,7 @@ The regulator's loop gain at 30 pF, 10 uA and 5 mA, at both levels:
 
 ![Loop gain](loop_tt.png)
 
-The landing level against C_L from the model at the four corners, with the transistor
+The landing level against C_L from the model at the five corners, with the transistor
 figures at 10, 15 and 30 pF (`make landing`):
 
 ![Landing against C_L](landing_vs_cl.png)
@@ -158,10 +163,10 @@ die (`flow/run.sh`).
 ## 8. Limitations
 
 The rows that the sign-off run still misses are listed in `signoff/pending` with their
-reasons, and `doc/failures.md` records what was tried for each. At the crossing of fast
-transistors and 85 C the regulator loses its light-load level (219 to 440 mV above 1.4 V at
-10 uA) and the down-hop fails, because the low-threshold pass device leaks more than the
-amplifier can cut off. That crossing lies inside the specified ranges of supply and
-temperature but outside the four sign-off corners, and it is listed as `crossing_ff_hot`.
-The timer's maximum on-time, which ends a hop whose midpoint never comes, is 15.3 ns at tt
-drawn against 12.2 ns on the schematic.
+reasons, and `doc/failures.md` records what was tried for each. At 10 uA the hold's servo
+crosses at 2.5 to 3 MHz, because its integrator is sized for the loop at 5 mA, so the held
+current at light load is still settling when the loop closes (LIGHT_HELD 20 ns after FIRE).
+A request made while the loop is still recovering from a load step holds the recovery
+current, and the level after such a hop is not checked by the testbenches. The timer's
+maximum on-time, which ends a hop whose midpoint never comes, is 15.3 ns at tt drawn
+against 12.2 ns on the schematic.

@@ -9,14 +9,13 @@ The rows still missed are listed below with their best figure from the last
 
 | Row | Best figure | Attempts recorded |
 |---|---|---|
-| undershoot | 1 of 80 samples below 1.067 V, lowest 1.0665 V | 16, 23, 34, 38, 40, 50 to 52 |
-| uphop, function | 368 ns at ss_hot, 5 mA | 43 |
-| heavy_landing, heavy_undershoot, held_current_heavy | 88.8 mV, 1.030 V, -20.4% to +15.5% | 9, 24, 25, 27, 28 |
+| landing_50ns, undershoot (mismatch samples) | 47.5 mV; 1 of 100 samples at 1.0665 V | 16, 23, 34, 38, 40, 50 to 52, 59 |
+| held_current_light | -2.4 to +9.7 uA 20 ns after FIRE | 59 |
+| held_current_heavy | +2.04% at ss_hot | 63 |
 | dropper_spread | 3.94% at ss_cold | 19, 20, 21 |
 | timer_spread | 101 ps at ss_cold | 22, 40, 41, 50 |
 | midpoint_offset | 3.22 mV at ss_cold | 16, 18, 35 |
 | midpoint_delay | 0.53 ns | 12, 17, 18 |
-| crossing ff, 85 C | 219 mV above 1.4 V at 10 uA | 36 |
 
 ## 1. Regulator output stuck 170 mV high
 
@@ -598,3 +597,136 @@ The rows still missed are listed below with their best figure from the last
   because the sensor barely conducts at ss and -40 C, and ff at -40 C with high passives
   moved from -2.9 to -0.1 uA.
 
+
+## 54. Light-load regulation lost at ff, 85 C (locked corner ff_hot)
+
+- Symptom: with ff_hot in the lock, VDDINT stood at 1.84 V before any request at 10 uA,
+  the down-hop landed at 0.75 V or never reached 1.115 V, and every row at ff_hot failed
+  (first ``signoff run signoff/autodrop.toml --only spec`` against the five-corner lock).
+- Cause: as note 36. The bench ``pass_device`` puts the old device, pfet_01v8_lvt at
+  L 0.35, at 97 nA per um at ff_hot with the gate at VDD.
+- Fix: the pass device is pfet_01v8 at L 0.25, 88 fingers of 4 um (352 um). It leaks
+  0.0007 nA per um at ff_hot and drives 20.5 uA per um at ss_cold with the gate at
+  0.25 V (``pass_device``), so 5 mA needs the gate at 0.34 V there. Its drain gain k
+  (current at 1.1 V out over 1.4 V out at a fixed gate) is 1.07 to 1.24 over loads and
+  corners, against 1.4 to 2.7 at L 0.15 and 1.35 to 1.55 for the lvt device. The GA
+  finger split, its follower and the drain sensor are gone. At 10 uA the gate now sits
+  0.67 to 1.0 V below VDD at every corner (``ota_block``, ``gate_below_vdd_mv``).
+
+## 55. Sense fingers narrower than the pass fingers
+
+- Symptom: the sensed hold settled 4% off the load's need at 1 mA (prototype copy of the
+  netlists, ``hold_sweep`` at tt).
+- Cause: 1 um sense units against 4 um pass fingers. The narrow-width shift of the
+  threshold changes the sense-to-pass ratio between the gate at 1.4 V out and the gate at
+  1.1 V out: 0.8115 against 0.7787 in a DC run of both at the 1 mA gates, where 2 fingers
+  of 4 um give 0.7787 exactly.
+- Fix: the sense device is two fingers of the pass device's own 4/0.25 um, and the
+  ratio 11/14 is taken on the copier side.
+
+## 56. Held gate discharged when copier units were cut
+
+- Symptom: the copier's held gate H fell 15 to 20 mV at the hop's start and the held
+  current came out 10 to 18% low at 1 and 5 mA (prototype, ``hold_sweep``).
+- Cause: first, three of the fourteen units had their drains opened, so they dropped into
+  triode and took gate charge from H. Then, with the three units cut at their gates
+  instead, the switch that grounds their gate node (HB) turned on from HOP while the
+  switch from H to HB was still closed, which shorted H to VSS for about 100 ps.
+- Fix: the three units keep their drains on X, their gate node HB is opened from H by
+  hopb and grounded by hopd, which rises only after hopb has fallen; both switches on H
+  have half-size dummies, and H carries 1 pF of MIM.
+
+## 57. Hold follower that could not follow
+
+- Symptom: G ran 0.1 to 0.5 V above the follower's input F at 1 and 5 mA, so the hold
+  servo had no actuator (prototype, ``hold_sweep`` at tt and ss_cold).
+- Cause: the boosted tails (up to 0.5 mA) flowed into mirrors sized for 10 uA (40/1 and
+  4/2 um), which left saturation. The regular-threshold pairs also lost their input range
+  at ss_cold between G of 0.5 and 0.75 V (review finding P1).
+- Fix: low-threshold pairs of 8/0.5 um, mirrors of 16/0.5 and 8/0.5 um, HOP-gated boosts
+  of about 38 uA a half from IBN and a copy of IADAPT (2/1 um) for the heavy loads.
+
+## 58. Equalizer too slow and with a phase-dependent offset
+
+- Symptom: the sense drain D took 5 to 7 ns to step from 1.4 to 1.1 V at the hop, and in
+  steady state sat 9 mV below VOUT between hops and 10 mV above VLO in the hop, which
+  moved the held current by 3 to 6% at 1 and 5 mA (prototype, ``hold_sweep``).
+- Cause: the equalizer's mirrors of 0.5 um gave a gain near 17, and its output Y must move
+  0.3 V between the two phases, because the cascode's source is D. Longer mirrors alone
+  made it too slow to follow the step.
+- Fix: mirrors of L 2 um (gain about 150, D within 3 mV of its target in both phases), a
+  4/1 um tail boost in the hop, 0.4 pF on Y for its stability, and 110 fF from hopb onto
+  Y, which steps Y with D at the hop so that the equalizer only trims.
+
+## 59. Light-load hold slower than the hand-back
+
+- Symptom: at 10 uA the held current was still 4 to 16 uA off the load's need 10 ns after
+  the hop's start and took 50 to 80 ns to settle (``hold_sweep``, ss_hot and ss_cold).
+- Cause: the servo integrates on X with 1 pF, which the loop needs at 5 mA, where the
+  follower's bandwidth (about 1 GHz) sets its limit; at 10 uA the sense current is only
+  1.2 to 1.4 uA, so the loop's crossover falls to 2.5 to 3 MHz (``hold_loops``,
+  ``f_servo_mhz``). The sense gm spans about 20 times from 10 uA to 5 mA.
+- Tried, on copies of the netlists: 0.25 and 0.4 pF on X (the fixed kicks at the hop's
+  start then overshot by 30 to 40% at the cold corners); 1 pF behind an NMOS switch driven
+  from IADAPT, so that it joined only under load (the switch still passed it on the
+  servo's slow time scale at 10 uA, error 4 to 8 uA after 20 ns); a PMOS capacitor on F
+  of the pass device's own type, so that the level shift's gain falls with the load
+  (the heavy-load hold lost its accuracy, 5 mA error up to 44 mV at 50 ns); larger kick
+  capacitors (the spread of the needed gate step, 20 mV at ff_cold to 29 mV at ss_hot,
+  turned into 30% errors at the cold corners). None was kept.
+- Fix: 1 pF on X and 13 fF from hopd onto X, which with the sense drain's own step lifts
+  G by about 10 to 20 mV at once; the held current at 10 uA 20 ns after FIRE stays
+  within the figures of ``hold_sweep`` in ``signoff/pending``. A faster servo at 10 uA
+  needs a follower of about 6 mS at 5 mA, so that X can carry 0.15 pF.
+
+## 60. Load regulation from a deliberate mirror offset
+
+- Symptom: with the new pass device VDDINT fell 12 to 18 mV from 10 uA to 5 mA, and at
+  ss, 1.71 V, 5 mA it stood at 1.376 V (``dropout`` at every corner, prototype).
+- Cause: the amplifier's pull-up mirror was 2.2/1 against 2/1 um on the pull-down side,
+  an offset meant for the old device. Its input-referred value grows with the adaptive
+  tail, from a few mV at 10 uA to about 13 mV at 5 mA.
+- Fix: 1.9/1 against 2/1 um, an offset of the other sign, so the output rises slightly
+  under load and offsets the finite gain; the output cascode mirror widened to 8/2 and
+  8/0.5 um so that it stays in saturation at G of 0.34 V. VDDINT is 1.4014 V (ss_cold)
+  and 1.4055 V (ss_hot) at 5 mA from 1.71 V, 1.403 to 1.409 V at 10 uA.
+
+## 61. Nulling resistor against the 1 mA margin
+
+- Symptom: with Rz raised for the light-load margin, the phase margin at 1 mA, 30 pF,
+  ss_cold fell to 26 to 36 deg; with Rz lowered, 10 uA at ff_hot fell to 42 deg
+  (``loop``, prototype scans of Rz from 30 to 60 kOhm).
+- Cause: above the output pole the loop gain follows Gm Rz gm_pass/(s C_L), so at 1 mA
+  the Rz path sets the crossover near 20 MHz, where the gate's own pole sits.
+- Fix: Cc raised from 0.65 to 0.8 pF with Rz at 44 kOhm and the adaptive tail halved
+  (1/1 um): 51.4 deg worst (ff_hot, 30 pF, 10 uA, 1.1 V), 53.9 deg at the 1 mA points
+  (``loop`` at all five corners). A larger Cc of 1 pF gave 57 deg but raised the charge
+  that Cc returns to VDDINT after the release by a quarter.
+
+## 62. Loop closing that kicked the output at 5 mA
+
+- Symptom: VDDINT rose 35 to 100 mV a few ns after the loop closed at 5 mA (``downhop``
+  at ss_hot and ss_cold, prototype), as in finding D2.
+- Cause: the Miller plate DRV, left floating through the discharge, had fallen 0.3 V and
+  the restore follower brought it back only slowly after TRIP, so the early join (about
+  4 ns after TRIP) pulled G down by up to 0.1 V.
+- Fix: the hold now lasts until the sequencer lowers FIRE, HOP follows FIRE alone, and
+  the Miller-plate follower (72/1 um tail, 32/1 um mirror) drives DRV to G through the
+  whole hop, with Rz shorted, so the charge of Cc is drawn during the discharge and
+  nothing is left to return after the release. The join delay from TRIP is gone, and
+  every exit from the hop, with or without TRIP, joins DRV and G at one voltage.
+
+## 63. Held current at 5 mA just over 2% at ss_hot
+
+- Symptom: ``held_current_heavy`` +2.04% at ss_hot (+0.70 to +1.04% at the other corners),
+  20 ns after FIRE (``signoff run``).
+- Cause: the servo's integrator node X is also the drain of the copier units; it rests
+  above the held gate H by the gate step that the hold needs, 87 mV at ss_hot and 5 mA,
+  and the 4/1 um units' channel-length modulation turns that into about 1.5% more sink
+  current, so the servo holds that much more pass current.
+- Tried: copier units of 8/2 um (+1.90%, but the larger capacitance on X slowed the hold:
+  50 ns error 33.6 mV at ss_hot, 30 pF, 5 mA, and 36.2 mV at 100 uA, 15 pF, prototype
+  ``downhop``); the hop boosts fed from IBN, as first built (+2.00%, but their kick on IBN
+  moved the model's agreement to -10.4 mV, section 9 of the design review). Not kept.
+- Left: a cascode under X that holds the copier units' drains at H would remove the term;
+  the row stays listed.
