@@ -580,8 +580,8 @@ change, passed 10 of 29 items.
      - ``pass_device`` prints drive and leakage per um for pfet_01v8, its lvt and hvt
        flavours at every length (Design failures, section 54). The pass device is
        pfet_01v8 at L 0.25, 88 fingers of 4 um; the GA split and its follower are gone.
-       At 10 uA the gate needs to sit only 0.67 to 1.0 V below VDD, so the amplifier's
-       pull-up stays in saturation at every corner.
+       At 10 uA the gate sits 0.66 to 1.02 V below VDD at the crossings (``ota_block``),
+       so the amplifier's pull-up stays in saturation.
      - Project rows ``pass_drive`` (20.4 uA/um at ss_cold against 14.4) and ``pass_leakage`` (0.08 nA with the
        pass cell held off at ff_hot); every locked row at ff_hot is met but for the
        mismatch rows listed in ``signoff/pending``.

@@ -611,7 +611,8 @@ The rows still missed are listed below with their best figure from the last
   (current at 1.1 V out over 1.4 V out at a fixed gate) is 1.07 to 1.24 over loads and
   corners, against 1.4 to 2.7 at L 0.15 and 1.35 to 1.55 for the lvt device. The GA
   finger split, its follower and the drain sensor are gone. At 10 uA the gate now sits
-  0.67 to 1.0 V below VDD at every corner (``ota_block``, ``gate_below_vdd_mv``).
+  0.66 to 1.02 V below VDD (``ota_block``, ``gate_below_vdd_mv``, at the crossings of
+  ``make crossings``, ff and 85 C among them).
 
 ## 55. Sense fingers narrower than the pass fingers
 
