@@ -16,9 +16,12 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
-def run_case(tmp_path, case, **values):
-    """Run one case through ngspice and return its figures by name."""
+def run_case(tmp_path, case, edit=None, **values):
+    """Run one case through ngspice and return its figures by name; edit, if
+    given, changes the deck's text first."""
     text = (CASES / case).read_text().replace("@ROOT@", str(ROOT))
+    if edit:
+        text = edit(text)
     for key, value in values.items():
         text = text.replace(f"@{key}@", value)
     assert not re.search(r"@[A-Z0-9_]+@", text), f"{case}: a placeholder was left unset"
@@ -101,6 +104,63 @@ def test_downhop_without_request_gives_no_figure(tmp_path):
     assert "t_hop_ns" not in got
     assert "v50_err_mv" not in got
     assert "close_ns" not in got
+
+
+# ----------------------------------------------------------------------------
+# hop train
+# ----------------------------------------------------------------------------
+
+HOPTRAIN = {"FIRE4": "1.8", "T2": "9", "T5": "8", "VMIN3": "1.08", "VMIN6": "1.07",
+            "E1": "5", "E4": "8", "REJECT": "0"}
+
+
+def test_hoptrain_known_answer(tmp_path):
+    got = run_case(tmp_path, "measure_hoptrain.sp", **HOPTRAIN)
+    for hop, time in enumerate([7.0, 9.0, 7.5, 7.2, 8.0, 7.1], start=1):
+        assert got[f"hop{hop}_t_ns"] == pytest.approx(time, abs=0.02)
+    assert got["hop1_v50_err_mv"] == pytest.approx(5.0, abs=0.01)
+    assert got["hop4_v50_err_mv"] == pytest.approx(8.0, abs=0.01)
+    assert got["hop3_vmin_v"] == pytest.approx(1.08, abs=1e-4)
+    assert got["hop1_vgd_v"] == pytest.approx(0.80, abs=1e-4)
+    assert got["hop6_vgd_v"] == pytest.approx(0.75, abs=1e-4)
+    assert got["t_hop_worst_ns"] == pytest.approx(9.0, abs=0.02)
+    assert got["v50_err_worst_mv"] == pytest.approx(8.0, abs=0.01)
+    assert got["vmin_worst_v"] == pytest.approx(1.07, abs=1e-4)
+    assert got["rejected"] == 0
+    assert got["errored"] == 0
+
+
+@pytest.mark.parametrize("first, second", [("9", "8"), ("8", "9")])
+def test_hoptrain_slowest_in_both_orders(tmp_path, first, second):
+    got = run_case(tmp_path, "measure_hoptrain.sp", **{**HOPTRAIN, "T2": first, "T5": second})
+    assert got["t_hop_worst_ns"] == pytest.approx(9.0, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [("1.08", "1.07"), ("1.07", "1.08")])
+def test_hoptrain_lowest_in_both_orders(tmp_path, first, second):
+    got = run_case(tmp_path, "measure_hoptrain.sp",
+                   **{**HOPTRAIN, "VMIN3": first, "VMIN6": second})
+    assert got["vmin_worst_v"] == pytest.approx(1.07, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [("5", "8"), ("8", "5")])
+def test_hoptrain_level_error_in_both_orders(tmp_path, first, second):
+    got = run_case(tmp_path, "measure_hoptrain.sp", **{**HOPTRAIN, "E1": first, "E4": second})
+    assert got["v50_err_worst_mv"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_hoptrain_missing_hop_reads_window(tmp_path):
+    got = run_case(tmp_path, "measure_hoptrain.sp", **{**HOPTRAIN, "FIRE4": "0", "REJECT": "1.8"})
+    assert got["hop4_t_ns"] == pytest.approx(60.0, abs=0.01)
+    assert got["t_hop_worst_ns"] == pytest.approx(60.0, abs=0.01)
+    assert got["rejected"] == 1
+
+
+def test_hoptrain_without_gate_rail_gives_no_figure(tmp_path):
+    got = run_case(tmp_path, "measure_hoptrain.sp",
+                   edit=lambda text: text.replace("xh fake_harness\n", ""), **HOPTRAIN)
+    assert "hop1_vgd_v" not in got
+    assert "hop6_vgd_v" not in got
 
 
 # ----------------------------------------------------------------------------
