@@ -616,10 +616,15 @@ change, passed 10 of 29 items.
      - ``layout/draw.tcl`` is a one-row generator, and matched groups other than C1 and
        C2 are placed by its row order.
      - drawing rule
-     - Not changed here, because no drawn block changed; a block drawn from now on gets a
-       short script of its own with its matched pairs drawn as such, which is the next
-       piece of work's rule.
+     - Not changed. The driver, dropper and replica were redrawn for the regulated VGD
+       rails in the same row procedure, with the rail's mirror units on one well between
+       the halves of the 1:6 copy and the follower beside its level diode.
      - The four drawn blocks still end SIGNOFF PASS in their own configurations.
+   * - D8
+     - Down-hops at READY's rate ran VGD down, 11.3 ns by the sixth hop.
+     - blocks downhop
+     - Regulated VGD rails; TRIP opens the switch's nfet (Design failures, section 64).
+     - ``hoptrain_*`` rows: 7.52 ns worst; ``rail_phase_margin``, ``rail_startup``.
 
 9. Review of the sensed hold
 ============================

@@ -284,7 +284,9 @@ proc row_cell {devices tracks {caps {}} {track_y {}}} {
             set well $this_well
         }
         set ends [dict create]
-        foreach net $seq { dict set ends $net [expr {[dict get $track_y $net] - 0.16}] }
+        foreach net $seq {
+            if {$net ne "-"} { dict set ends $net [expr {[dict get $track_y $net] - 0.16}] }
+        }
         lassign [mos_row $kind $x 0 $w $l $seq $ends ""] diff_x gate_x xend
         set wmax [expr {max($wmax, $w)}]
         foreach cx $diff_x {net} [lmap {a b} $seq {set a}] {
@@ -364,9 +366,9 @@ proc row_cell {devices tracks {caps {}} {track_y {}}} {
 # One row for each stage of the reference stack, whose par parallel fingers sit
 # in the middle of the row between dropper fingers, pairs pairs of them on each
 # side. Stage k joins node k (above its row) to node k + 1 (below it), so the
-# rows stack the stages and neighbouring rows share a node bus; node 0 is R
-# (the reference diode) and the last node is S. Every unit is the same finger,
-# so the reference sees the dropper's own surroundings.
+# rows stack the stages and neighbouring rows share a node bus; node 0 is RD,
+# fed by the driver's rail, and the last node is S. Every unit is the same
+# finger, so the reference sees the dropper's own surroundings.
 proc draw_ad_dropper {} {
     global dropper_stages dropper_par dropper_pairs dropper_w dropper_l sd_len
     file delete -force ad_dropper.mag
@@ -389,7 +391,7 @@ proc draw_ad_dropper {} {
         set y_n [expr {$y1 + 1.6}]
         set y_s [expr {$y0 - 1.0}]
         set y_next [expr {$y0 - 1.6}]
-        set a [expr {$r == 0 ? "R" : "n$r"}]
+        set a [expr {$r == 0 ? "RD" : "n$r"}]
         set b [expr {$r == $dropper_stages - 1 ? "S" : "n[expr {$r+1}]"}]
 
         # dropper fingers at both sides, gates on top
@@ -413,7 +415,7 @@ proc draw_ad_dropper {} {
         foreach cx $diff_x {net} [lmap {p q} $seq {set p}] {
             if {$net eq $a} { via_m1_m2 $cx $y_n } else { via_m1_m2 $cx $y_b }
         }
-        set x_n0 [expr {$r == 0 ? $x_left - 2.9 : $x_mid - 0.3}]
+        set x_n0 [expr {$r == 0 ? $x_left - 2.05 : $x_mid - 0.3}]
         rect m2 $x_n0 [expr {$y_n-0.2}] [expr {$x_right-0.9}] [expr {$y_n+0.2}]
         rect li [expr {$x_left-2.9}] [expr {$y0-0.42}] [expr {$x_right-1.0}] [expr {$y0-0.25}]
 
@@ -427,14 +429,14 @@ proc draw_ad_dropper {} {
             via_m1_m2 [expr {$tx+0.205}] $y_s
         }
 
-        # spines at the left: G on metal3, R on metal3 further out
+        # spines at the left on metal3: G, RD from row 0 only, R further out
         via_li_m1 [expr {$x_left-1.0}] [expr {$y1+0.335}]
         via_m1_m2 [expr {$x_left-1.0}] [expr {$y1+0.335}]
         via_m2_m3 [expr {$x_left-1.0}] [expr {$y1+0.335}]
         via_li_m1 [expr {$x_left-2.7}] [expr {$y0-0.335}]
         via_m1_m2 [expr {$x_left-2.7}] [expr {$y0-0.335}]
         via_m2_m3 [expr {$x_left-2.7}] [expr {$y0-0.335}]
-        if {$r == 0} { via_m2_m3 [expr {$x_left-2.7}] $y_n }
+        if {$r == 0} { via_m2_m3 [expr {$x_left-1.85}] $y_n }
 
         # D buses to the D spine, S buses to the guard ring
         via_m2_m3 [expr {$x_end+1.0}] $y_d
@@ -444,6 +446,7 @@ proc draw_ad_dropper {} {
     set y_bot [expr {-($dropper_stages-1)*$pitch - 1.0 - 0.6}]
     rect m3 [expr {$x_left-1.2}] $y_bot [expr {$x_left-0.8}] [expr {$y_top+0.8}]
     rect m3 [expr {$x_left-2.9}] $y_bot [expr {$x_left-2.5}] [expr {$y_top+0.8}]
+    rect m3 [expr {$x_left-2.05}] [expr {$y_top-0.8}] [expr {$x_left-1.65}] [expr {$y_top+0.8}]
     rect m3 [expr {$x_end+0.8}] $y_bot [expr {$x_end+1.2}] [expr {$y_top+0.8}]
 
     # guard ring on S around the array
@@ -452,6 +455,7 @@ proc draw_ad_dropper {} {
     pin D m3 [expr {$x_end+0.8}] [expr {$y_top+0.3}] [expr {$x_end+1.2}] [expr {$y_top+0.8}]
     pin G m3 [expr {$x_left-1.2}] [expr {$y_top+0.3}] [expr {$x_left-0.8}] [expr {$y_top+0.8}]
     pin R m3 [expr {$x_left-2.9}] [expr {$y_top+0.3}] [expr {$x_left-2.5}] [expr {$y_top+0.8}]
+    pin RD m3 [expr {$x_left-2.05}] [expr {$y_top+0.3}] [expr {$x_left-1.65}] [expr {$y_top+0.8}]
     pin S m1 [expr {$x_left-3.74}] [expr {$y_bot-0.94}] [expr {$x_end+3.14}] [expr {$y_bot-0.65}]
     finish ad_dropper
 }
@@ -464,13 +468,21 @@ proc draw_ad_driver {} {
     file delete -force ad_driver.mag
     load ad_driver
 
-    # bias devices at the left, then the gate logic with the NAND's PMOS and
-    # NMOS side by side across one well break, so FIRE, onb and on stay
-    # short, and the transmission gate last, so G ends at the right edge
+    # The rail at the left: both IBN copies on one diffusion, then the PMOS
+    # mirror with MP6 and MPB between the two halves of MP7, MRL in a well
+    # of its own on B, and MB beside MF at MF's finger width. Then the gate
+    # logic with the NAND's PMOS and NMOS side by side across one well break,
+    # so FIRE, onb and on stay short, and the transmission gate last, so G
+    # ends at the right edge.
     set devices {
-        {nfet    4.2  14   1 pb    IBN   VSS  VSS}
-        {pfet    2    8    1 pb    pb    VDD  VDD}
-        {pfet    6    8    3 VGD   pb    VDD  VDD}
+        {group   nfet 4.5 14 {pb IBN - IBN VSS IBN - IBN VGD} IBN VSS}
+        {group   pfet 8   8  {RD pb VDD pb RD pb VDD} pb VDD}
+        {pfet    8    8    1 pb    pb    VDD  VDD}
+        {pfet    2    8    1 B     pb    VDD  VDD}
+        {group   pfet 8   8  {VDD pb RD pb VDD pb RD} pb VDD}
+        {pfet    0.42 1    1 B     VSS   RD   B}
+        {nfetlvt 6    0.5  1 B     B     VGD  VSS}
+        {nfetlvt 18   0.5  3 VDD   RD    VGD  VSS}
         {pfet    1    0.15 1 tripb TRIP  VDD  VDD}
         {pfet    3    0.15 1 onb   tripb VDD  VDD}
         {pfet    12   0.15 2 on    onb   VDD  VDD}
@@ -479,13 +491,14 @@ proc draw_ad_driver {} {
         {nfet    5    0.15 1 nand  tripb VSS  VSS}
         {nfet    0.5  0.15 1 tripb TRIP  VSS  VSS}
         {nfet    5    0.15 1 on    onb   VSS  VSS}
+        {nfet    4    0.15 1 on    TRIP  VSS  VSS}
         {nfet    4    0.15 1 G     TRIP  VSS  VSS}
         {nfet    4    0.15 1 G     onb   VSS  VSS}
         {nfetlvt 24   0.15 4 G     on    VGD  VSS}
         {pfetlvt 24   0.35 4 VGD   onb   G    VDD}
     }
-    set tracks {VDD TRIP FIRE tripb nand onb on G VGD pb IBN VSS}
-    set caps {{row VGD VSS 30 30 10 2}}
+    set tracks {VDD TRIP FIRE tripb nand onb on G VGD RD B pb IBN VSS}
+    set caps {{row VGD VSS 30 30 10 5}}
     lassign [row_cell $devices $tracks $caps] track_y xmax ytop track_x
 
     # supplies and VGD along the whole cell, the signal pins on their tracks
@@ -494,12 +507,17 @@ proc draw_ad_driver {} {
         rect m2 0 [expr {$y-0.2}] $xmax [expr {$y+0.2}]
         pin $net m2 $xmax [expr {$y-0.2}] [expr {$xmax+0.5}] [expr {$y+0.2}]
     }
-    foreach net {FIRE TRIP IBN G} {
+    foreach net {FIRE TRIP IBN G RD} {
         set y [dict get $track_y $net]
         lassign [dict get $track_x $net] x0 x1
         pin $net m2 $x0 [expr {$y-0.2}] [expr {$x0+0.5}] [expr {$y+0.2}]
     }
     finish ad_driver
+
+    # right edge of the MIM bank's metal3, for the replica
+    lassign [lindex $caps 0] - - - w - - per_row
+    set mim_right [expr {1.0 + $per_row*($w + 1.0) - 1.0 + 0.14}]
+    return [list $track_y $track_x $mim_right]
 }
 
 # ----------------------------------------------------------------------------
@@ -590,16 +608,17 @@ proc m3_drop {x y0 y1 vias} {
 # The driver copy and the dummy dropper with its reference stack are the
 # drawn ad_driver and ad_dropper themselves, drawn in a scratch folder and
 # flattened in, so their delays and loads follow those cells. The driver's
-# TRIP track is tied to VSS, its G track is grep and its VGD track is vgdr;
-# the dropper's D is VDD, G is grep, R is vgdr and S is VSS.
+# TRIP track is tied to VSS, its G track is grep, its VGD track is vgdr and
+# its RD track is rdr; the dropper's D is VDD, G is grep, R is vgdr, RD is rdr
+# and S is VSS.
 proc draw_ad_replica {} {
-    global dropper_stages dropper_pairs dropper_par dropper_w dropper_l sd_len track_pitch
+    global dropper_stages dropper_pairs dropper_par dropper_w dropper_l sd_len
     # copies are drawn in a folder of their own, so their .mag and GDS files
     # never replace the drawn cells' own
     set here [pwd]
     file mkdir replica_parts
     cd replica_parts
-    draw_ad_driver
+    lassign [draw_ad_driver] driver_y driver_x mim_right
     set driver_right [lindex [cell_box] 2]
     draw_ad_dropper
     lassign [cell_box] - - - dropper_top
@@ -609,24 +628,17 @@ proc draw_ad_replica {} {
     file delete -force ad_replica.mag
     load ad_replica
 
-    # driver track heights, in the order draw_ad_driver gives them
-    set driver_y [dict create]
-    set k 0
-    foreach net {VDD TRIP FIRE tripb nand onb on G VGD pb IBN VSS} {
-        dict set driver_y $net [expr {-1.3 - $track_pitch*$k}]
-        incr k
-    }
     set pin_x0 [expr {$driver_right - 0.5}]
 
-    # dropper array right of the driver's MIM bank (which ends at x = 62.1),
-    # delay row under it
+    # dropper array right of the driver's MIM bank and under its channel,
+    # near the transmission gate, delay row under the dropper
     set finger [expr {$sd_len + $dropper_l}]
     set x_end [expr {4*$dropper_pairs*$finger + $dropper_par*$finger + 3*$sd_len + 2.4}]
     set y_top [expr {$dropper_w + 1.6 + 0.6}]
     set y_bot [expr {-($dropper_stages-1)*($dropper_w + 3.2) - 1.0 - 0.6}]
-    set ax 68.0
-    set ay [expr {-10.5 - $dropper_top}]
-    set dx 64.0
+    set ax [expr {$mim_right + 5.9}]
+    set ay [expr {[dict get $driver_y VSS] - 1.4 - $dropper_top}]
+    set dx [expr {$mim_right + 1.9}]
     set dy [expr {$ay + $y_bot - 1.0 - 1.5 - $delay_top - 0.2}]
     place_flat ad_driver 0 0
 
@@ -640,7 +652,7 @@ proc draw_ad_replica {} {
     place_flat replica_delay $dx $dy
 
     # the copies' port labels would rename the replica's nets
-    box -10 -300 200 30
+    box -10 -300 [expr {$driver_right + 10}] 30
     erase labels
 
     set x_r [expr {$ax - 2.7}]
@@ -655,15 +667,22 @@ proc draw_ad_replica {} {
     # vgdr: dropper R spine up to the VGD track
     m3_drop $x_r $y_spine_top [dict get $driver_y VGD] [list [dict get $driver_y VGD]]
 
+    # rdr: dropper RD spine up to the RD track, which is widened to meet it
+    set x_rd [expr {$ax - 1.85}]
+    set y_rd [dict get $driver_y RD]
+    lassign [dict get $driver_x RD] x0 x1
+    rect m2 [expr {min($x0, $x_rd-0.2)}] [expr {$y_rd-0.2}] [expr {max($x1, $x_rd+0.2)}] [expr {$y_rd+0.2}]
+    m3_drop $x_rd $y_spine_top $y_rd [list $y_rd]
+
     # grep: dropper G spine up to the G track and down to the delay row
     set x_group [expr {$dx + [lindex $places 2 0] + 0.15}]
     m3_drop $x_g $y_spine_top [dict get $driver_y G] [list [dict get $driver_y G]]
     m3_drop $x_g $y_spine_bot $y_grep [list $y_grep]
     rect m2 [expr {$x_g-0.2}] [expr {$y_grep-0.2}] [expr {$x_group+0.2}] [expr {$y_grep+0.2}]
 
-    # VDD: dropper D spine up to the VDD track and down to the delay row
+    # VDD: dropper D spine up to the VDD track, which spans the driver, and
+    # down to the delay row
     set y_vdd_top [dict get $driver_y VDD]
-    rect m2 $pin_x0 [expr {$y_vdd_top-0.2}] [expr {$x_d+0.2}] [expr {$y_vdd_top+0.2}]
     m3_drop $x_d $y_spine_top $y_vdd_top [list $y_vdd_top]
     m3_drop $x_d $y_spine_bot $y_VDD [list $y_VDD]
     rect m2 [expr {$dx+1.0}] [expr {$y_VDD-0.2}] [expr {$x_d+0.2}] [expr {$y_VDD+0.2}]
@@ -686,7 +705,7 @@ proc draw_ad_replica {} {
     m3_drop $x_s $y_ring $y_VSS [list $y_ring $y_VSS]
 
     # FIRE down the gap between the MIM bank and the dropper
-    set x_f 63.9
+    set x_f [expr {$mim_right + 1.8}]
     set x_precharge [expr {$dx + [lindex $places 1 0] + 0.15}]
     set y_fire_top [dict get $driver_y FIRE]
     m3_drop $x_f $y_fire_top $y_FIRE [list $y_fire_top $y_FIRE]

@@ -25,8 +25,8 @@ xpass      VDD VSS g drv VDDINT iadapt hop vlo fset ibn ad_pass
 xcmp       VDD VSS vmid VDDINT mid ibn fire_int       ad_cmp_mid
 xreplica   VDD VSS fire_int rep ibn                   ad_replica
 xtimer     VDD VSS fire_int rep mid trip_int ibn ibp  ad_timer
-xdriver    VDD VSS vgd fire_int trip_int gdrop ibn    ad_driver
-xdropper   DROP   gdrop VSS vgd                       ad_dropper
+xdriver    VDD VSS vgd fire_int trip_int gdrop ibn rd ad_driver
+xdropper   DROP   gdrop VSS vgd rd                    ad_dropper
 
 * trip out through a kit buffer
 xbuf_trip  trip_int VSS VSS VDD VDD TRIP              sky130_fd_sc_hd__buf_2
@@ -38,6 +38,7 @@ cw_trip    trip_int VSS 20f
 cw_mid     mid    VSS 10f
 cw_vmid    vmid   VSS 10f
 cw_g       g      VSS 20f
+cw_rd      rd     VSS 20f
 
 .ends autodrop_core
 

@@ -11,6 +11,7 @@ C {devices/iopin.sym} -360 -600 0 0 {name=p1 lab=D sim_pinnumber=1}
 C {devices/ipin.sym} -360 -570 0 0 {name=p2 lab=G sim_pinnumber=2}
 C {devices/iopin.sym} -360 -540 0 0 {name=p3 lab=S sim_pinnumber=3}
 C {devices/iopin.sym} -360 -510 0 0 {name=p4 lab=R sim_pinnumber=4}
+C {devices/iopin.sym} -360 -480 0 0 {name=p5 lab=RD sim_pinnumber=5}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 L=0.35 W=0.42 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -300 20 -270 {}
 N 20 -330 20 -380 {}
@@ -88,7 +89,9 @@ C {devices/lab_pin.sym} 660 -440 0 1 {name=l35 lab=S}
 N 660 -490 660 -470 {}
 N 360 -1060 360 -440 {}
 N 600 -1060 600 -440 {}
-N 420 -1030 420 -1060 {}
+N 420 -1030 420 -1045 {}
+N 420 -1045 480 -1045 {}
+C {devices/lab_pin.sym} 480 -1045 0 1 {name=l41 lab=RD}
 N 360 -1060 600 -1060 {}
 N 420 -410 420 -380 {}
 N 420 -380 700 -380 {}
@@ -98,4 +101,5 @@ N 660 -1080 660 -1030 {}
 C {devices/lab_pin.sym} 660 -410 0 1 {name=l36 lab=S}
 C {devices/lab_pin.sym} 360 -1060 0 0 {name=l40 lab=R}
 T {16 in series of 16 in parallel, units of the
-dropper finger, about 3.6 uA, sigma(Vt) 1.4 mV} 400 -360 0 0 0.2 0.2 {}
+dropper finger, about 4 uA; gates on R,
+top drain on RD, sigma(Vt) 1.4 mV} 400 -360 0 0 0.2 0.2 {}

@@ -59,7 +59,9 @@ N 20 -80 580 -80 {}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -240 0 0 {name=MN5 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -380 0 0 {name=MP5 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 580 -300 700 -300 {}
+N 580 -300 660 -300 {}
+N 660 -300 700 -300 {}
+N 660 -300 660 -170 {}
 N 700 -300 700 -240 {}
 N 700 -240 740 -240 {}
 C {devices/lab_pin.sym} 880 -380 0 0 {name=l7 lab=onb}
@@ -90,115 +92,178 @@ T {LVT switch pair passes
 VGD fully at ss_cold} 760 -160 0 0 0.2 0.2 {}
 T {held off, loads G as the
 TRIP pulldown does} 1240 -160 0 0 0.2 0.2 {}
-T {VGD rail
+T {Regulated VGD rail
 ----------------------------------------} -20 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN8 L=14 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP6 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN8A L=14 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MN8B L=14 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 130 20 230 {}
 N -20 100 -20 160 {}
 N -20 160 20 160 {}
 N 140 100 100 100 {}
 N 100 100 100 160 {}
 N 100 160 20 160 {}
-C {devices/lab_pin.sym} 140 100 0 0 {name=l16 lab=pb}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l17 lab=IBN}
-N 20 260 20 290 {}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l201 lab=pb}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l202 lab=IBN}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l203 lab=IBN}
+N 20 260 60 260 {}
+C {devices/lab_pin.sym} 60 260 0 1 {name=l204 lab=VSS}
+N 20 290 20 330 {}
+N 20 360 20 390 {}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l205 lab=VSS}
 N 20 100 20 70 {}
 N 20 70 20 40 {}
+C {devices/lab_pin.sym} 20 40 0 0 {name=l206 lab=VDD}
+N 20 40 180 40 {}
+N 180 40 340 40 {}
+N 340 40 660 40 {}
+T {two 4.5/14 in series, about 0.65 uA;
+wide devices, so the copy of IBN
+holds its ratio over corners} -160 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 180 100 180 70 {}
 N 180 70 180 40 {}
-N 20 40 180 40 {}
-C {devices/lab_pin.sym} 20 40 0 0 {name=l19 lab=VDD}
-T {about 1.2 uA, long for
-a 0.5% mirror error} -60 320 0 0 0.2 0.2 {}
-T {PMOS 2/8 units, 1:3,
-strong inversion
-for low mismatch} 120 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MU1 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 100 360 100 {}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MU2 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 180 360 180 {}
-C {devices/lab_pin.sym} 420 180 0 1 {name=l21 lab=VSS}
-N 420 130 420 150 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MU3 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 260 360 260 {}
-C {devices/lab_pin.sym} 420 260 0 1 {name=l22 lab=VSS}
-N 420 210 420 230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MU4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 340 360 340 {}
-C {devices/lab_pin.sym} 420 340 0 1 {name=l23 lab=VSS}
-N 420 290 420 310 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MU5 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 420 360 420 {}
-C {devices/lab_pin.sym} 420 420 0 1 {name=l24 lab=VSS}
-N 420 370 420 390 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MU6 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 500 360 500 {}
-C {devices/lab_pin.sym} 420 500 0 1 {name=l25 lab=VSS}
-N 420 450 420 470 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MU7 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 580 360 580 {}
-C {devices/lab_pin.sym} 420 580 0 1 {name=l26 lab=VSS}
-N 420 530 420 550 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=MU8 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 380 660 360 660 {}
-C {devices/lab_pin.sym} 420 660 0 1 {name=l27 lab=VSS}
-N 420 610 420 630 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MU9 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 100 600 100 {}
-C {devices/lab_pin.sym} 660 100 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 180 0 0 {name=MU10 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 180 600 180 {}
-C {devices/lab_pin.sym} 660 180 0 1 {name=l29 lab=VSS}
-N 660 130 660 150 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MU11 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 260 600 260 {}
-C {devices/lab_pin.sym} 660 260 0 1 {name=l30 lab=VSS}
-N 660 210 660 230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MU12 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 340 600 340 {}
-C {devices/lab_pin.sym} 660 340 0 1 {name=l31 lab=VSS}
-N 660 290 660 310 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 420 0 0 {name=MU13 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 420 600 420 {}
-C {devices/lab_pin.sym} 660 420 0 1 {name=l32 lab=VSS}
-N 660 370 660 390 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MU14 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 500 600 500 {}
-C {devices/lab_pin.sym} 660 500 0 1 {name=l33 lab=VSS}
-N 660 450 660 470 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 580 0 0 {name=MU15 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 580 600 580 {}
-C {devices/lab_pin.sym} 660 580 0 1 {name=l34 lab=VSS}
-N 660 530 660 550 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MU16 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 660 600 660 {}
-C {devices/lab_pin.sym} 660 660 0 1 {name=l35 lab=VSS}
-N 660 610 660 630 {}
-N 360 40 360 660 {}
-N 600 40 600 660 {}
-N 420 70 420 40 {}
-N 360 40 600 40 {}
-N 420 690 420 720 {}
-N 420 720 700 720 {}
-N 700 720 700 20 {}
-N 700 20 660 20 {}
-N 660 20 660 70 {}
-C {devices/lab_pin.sym} 660 690 0 1 {name=l36 lab=VSS}
-N 180 130 360 130 {}
+N 180 130 180 150 {}
+N 180 150 500 150 {}
+N 500 150 600 150 {}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l207 lab=rdr}
+T {8/8 units, 1:6, about 4 uA;
+0.2 V from VDD at ss_cold} 60 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=MPB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 100 0 0 {name=l208 lab=pb}
+N 340 100 340 70 {}
+N 340 70 340 40 {}
+N 340 130 340 200 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 260 0 0 {name=MB L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 300 260 300 200 {}
+N 300 200 340 200 {}
+N 340 200 340 230 {}
+N 340 260 380 260 {}
+C {devices/lab_pin.sym} 380 260 0 1 {name=l209 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 480 200 0 0 {name=MRL L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 200 0 0 {name=l210 lab=VSS}
+N 500 170 500 150 {}
+N 340 200 400 200 {}
+N 400 200 400 250 {}
+N 400 250 500 250 {}
+C {devices/lab_pin.sym} 400 250 0 0 {name=l302 lab=br}
+N 500 250 500 230 {}
+N 500 200 500 230 {}
+T {MB at MF's density sets B one
+Vgs above VGD; MRL, 60 to 90 kOhm
+in a well of its own, turns the
+stack's error into MF's drive} 240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 190 0 0 {name=MF L=0.5 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 600 150 600 190 {}
+N 600 190 620 190 {}
+N 660 160 660 40 {}
+N 660 190 700 190 {}
+C {devices/lab_pin.sym} 700 190 0 1 {name=l211 lab=VSS}
+T {MF holds VGD where the stack
+carries MP7's current, 0.5 uA
+at rest} 720 140 0 0 0.2 0.2 {}
+N 340 290 340 400 {}
+N 340 400 660 400 {}
+N 660 400 860 400 {}
+N 660 220 660 400 {}
+N 660 400 660 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MKA L=14 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=MKB L=14 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l212 lab=IBN}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l213 lab=IBN}
+N 660 500 700 500 {}
+C {devices/lab_pin.sym} 700 500 0 1 {name=l214 lab=VSS}
+N 660 530 660 570 {}
+N 660 600 660 630 {}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l215 lab=VSS}
+T {sink for MF and MB,
+about 0.65 uA} 700 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 430 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
+C {devices/lab_pin.sym} 860 460 0 1 {name=l216 lab=VSS}
+C {devices/lab_pin.sym} 860 400 0 1 {name=l217 lab=vgdr}
+T {18 pF holds VGD while
+G charges} 900 410 0 0 0.2 0.2 {}
+T {Reference stack
+----------------------------------------} 1140 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MU1 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 100 1160 100 {}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=MU2 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 180 1160 180 {}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l21 lab=VSS}
+N 1220 130 1220 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=MU3 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 260 1160 260 {}
+C {devices/lab_pin.sym} 1220 260 0 1 {name=l22 lab=VSS}
+N 1220 210 1220 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 340 0 0 {name=MU4 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 340 1160 340 {}
+C {devices/lab_pin.sym} 1220 340 0 1 {name=l23 lab=VSS}
+N 1220 290 1220 310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 420 0 0 {name=MU5 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 420 1160 420 {}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l24 lab=VSS}
+N 1220 370 1220 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MU6 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 500 1160 500 {}
+C {devices/lab_pin.sym} 1220 500 0 1 {name=l25 lab=VSS}
+N 1220 450 1220 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 580 0 0 {name=MU7 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 580 1160 580 {}
+C {devices/lab_pin.sym} 1220 580 0 1 {name=l26 lab=VSS}
+N 1220 530 1220 550 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=MU8 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 660 1160 660 {}
+C {devices/lab_pin.sym} 1220 660 0 1 {name=l27 lab=VSS}
+N 1220 610 1220 630 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 100 0 0 {name=MU9 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 100 1400 100 {}
+C {devices/lab_pin.sym} 1460 100 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 180 0 0 {name=MU10 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 180 1400 180 {}
+C {devices/lab_pin.sym} 1460 180 0 1 {name=l29 lab=VSS}
+N 1460 130 1460 150 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=MU11 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 260 1400 260 {}
+C {devices/lab_pin.sym} 1460 260 0 1 {name=l30 lab=VSS}
+N 1460 210 1460 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 340 0 0 {name=MU12 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 340 1400 340 {}
+C {devices/lab_pin.sym} 1460 340 0 1 {name=l31 lab=VSS}
+N 1460 290 1460 310 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 420 0 0 {name=MU13 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 420 1400 420 {}
+C {devices/lab_pin.sym} 1460 420 0 1 {name=l32 lab=VSS}
+N 1460 370 1460 390 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 500 0 0 {name=MU14 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 500 1400 500 {}
+C {devices/lab_pin.sym} 1460 500 0 1 {name=l33 lab=VSS}
+N 1460 450 1460 470 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 580 0 0 {name=MU15 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 580 1400 580 {}
+C {devices/lab_pin.sym} 1460 580 0 1 {name=l34 lab=VSS}
+N 1460 530 1460 550 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 660 0 0 {name=MU16 L=0.35 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1420 660 1400 660 {}
+C {devices/lab_pin.sym} 1460 660 0 1 {name=l35 lab=VSS}
+N 1460 610 1460 630 {}
+N 1160 40 1160 660 {}
+N 1400 40 1400 660 {}
+N 1160 40 1400 40 {}
+N 1220 690 1220 720 {}
+N 1220 720 1500 720 {}
+N 1500 720 1500 20 {}
+N 1500 20 1460 20 {}
+N 1460 20 1460 70 {}
+C {devices/lab_pin.sym} 1460 690 0 1 {name=l36 lab=VSS}
 T {16 in series of 16 in parallel, units of the
-dropper finger, about 3.6 uA, sigma(Vt) 1.4 mV} 400 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
-N 860 90 860 40 {}
-N 860 40 600 40 {}
-C {devices/lab_pin.sym} 860 150 0 1 {name=l37 lab=VSS}
-T {18 pF, gate charge sags
-VGD by about 11 mV} 900 100 0 0 0.2 0.2 {}
+dropper finger, about 4 uA; gates on vgdr,
+top drain on rdr, sigma(Vt) 1.4 mV} 1200 740 0 0 0.2 0.2 {}
+N 1220 70 1220 55 {}
+N 1220 55 1260 55 {}
+C {devices/lab_pin.sym} 1260 55 0 1 {name=l290 lab=rdr}
+C {devices/lab_pin.sym} 1160 40 0 0 {name=l291 lab=vgdr}
 C {devices/lab_pin.sym} 1280 -470 0 1 {name=l48 lab=grep}
-C {devices/lab_pin.sym} 860 40 0 1 {name=l49 lab=vgdr}
 T {Dummy dropper and starved delay
 ----------------------------------------} 1500 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -240 0 0 {name=MN9 L=0.35 W=0.42 nf=1 mult=256 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -307,3 +372,10 @@ C {devices/lab_pin.sym} 3880 -310 0 1 {name=l78 lab=REP}
 T {long NMOS into C3, a delay
 that follows the logic corners} 3380 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1720 -310 0 1 {name=l81 lab=x}
+
+C {sky130_fd_pr/nfet_01v8.sym} 640 -140 0 0 {name=MNT L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -140 0 0 {name=l300 lab=VSS}
+N 660 -140 660 -110 {}
+C {devices/lab_pin.sym} 660 -110 0 1 {name=l301 lab=VSS}
+T {held off, loads on as
+the TRIP switch does} 560 -60 0 0 0.2 0.2 {}

@@ -30,12 +30,12 @@ xbt        trip_a 0 0 vlogic vlogic trip       sky130_fd_sc_hd__buf_2
 * driver and dropper with the drain at 1.4 V and at 1.1 V
 * ----------------------------------------------------------------------------
 
-xdrv_hi    vdrv 0 vgd_hi fire trip g_hi ibn    ad_driver
-xdrp_hi    d_hi g_hi 0 vgd_hi                  ad_dropper
+xdrv_hi    vdrv 0 vgd_hi fire trip g_hi ibn rd_hi ad_driver
+xdrp_hi    d_hi g_hi 0 vgd_hi rd_hi            ad_dropper
 vd_hi      d_hi    0       1.4
 
-xdrv_lo    vdd 0 vgd_lo fire trip g_lo ibn     ad_driver
-xdrp_lo    d_lo g_lo 0 vgd_lo                  ad_dropper
+xdrv_lo    vdd 0 vgd_lo fire trip g_lo ibn rd_lo ad_driver
+xdrp_lo    d_lo g_lo 0 vgd_lo rd_lo            ad_dropper
 vd_lo      d_lo    0       1.1
 
 .control

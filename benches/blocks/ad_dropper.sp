@@ -17,8 +17,8 @@ iibn       vdd     ibn     2m
 xbn        ibn ibn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=400 m=400
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdriver    vdrv 0 vgd fire trip g ibn          ad_driver
-xdropper   d g 0 vgd                           ad_dropper
+xdriver    vdrv 0 vgd fire trip g ibn rd       ad_driver
+xdropper   d g 0 vgd rd                        ad_dropper
 vd         d       0       1.25
 
 * ----------------------------------------------------------------------------
@@ -27,8 +27,8 @@ vd         d       0       1.25
 
 iibias     vdd     ibias   10u
 xbias      vdd 0 ibias ibn_chain ibp           ad_bias
-xdrv_chain vdd 0 vgd_chain fire trip g_chain ibn_chain ad_driver
-xdrp_chain d_chain g_chain 0 vgd_chain         ad_dropper
+xdrv_chain vdd 0 vgd_chain fire trip g_chain ibn_chain rd_chain ad_driver
+xdrp_chain d_chain g_chain 0 vgd_chain rd_chain ad_dropper
 vd_chain   d_chain 0       1.25
 
 .control

@@ -4,14 +4,14 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* reference current from a long PMOS copy, as the driver's rail gives it,
-* dropper gate held at the rail
+* fixed reference current into the stack, its top drain joined to its gates
+* as a diode, dropper gate held at the stack's gate
 * ----------------------------------------------------------------------------
 
 vdd        vdd     0       {vdd}
 iref       vdd     r       3.6u
 cref       r       0       18p
-xdut       d r 0 r                             ad_dropper
+xdut       d r 0 r r                           ad_dropper
 vd         d       0       1.4
 
 .control

@@ -32,8 +32,8 @@ xrn        repb rep 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd
 * tau_ON and tau_OFF: driver and dropper, drain at 1.25 V
 * ----------------------------------------------------------------------------
 
-xdrv       vdd 0 vgd fire trip g ibn           ad_driver
-xdrp       d g 0 vgd                           ad_dropper
+xdrv       vdd 0 vgd fire trip g ibn rd        ad_driver
+xdrp       d g 0 vgd rd                        ad_dropper
 vd         d       0       1.25
 
 * ----------------------------------------------------------------------------

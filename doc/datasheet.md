@@ -57,16 +57,20 @@ figure outside its limit is marked "missed".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Quiescent current | dropper idle, tt only | | 154.1 | | uA | 160 max |
-| Down-hop time, 15 pF | request to 1.115 V, 10 uA | 3.67 | 3.88 | 4.08 | ns | 10 max |
-| Down-hop time, 30 pF | request to 1.115 V, 10 uA | 6.88 | 7.29 | 7.50 | ns | 10 max |
-| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0847 | 1.0906 | 1.0988 | V | |
-| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0859 | 1.0876 | 1.0887 | V | |
-| Level error at 50 ns, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 0.1 | 11.4 (15 pF, 10 uA) | 21.6 | mV | 33 max |
-| Lowest level, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 1.0755 | 1.0906 (15 pF, 10 uA) | 1.099 | V | 1.067 min |
-| Level error at 50 ns, mismatch | 15 and 30 pF, 10 uA, 100 samples | 0.1 | | 47.5 | mV | 33 max, missed in 3 samples |
-| Lowest level, mismatch | 15 and 30 pF, 10 uA, 100 samples | 1.0665 | | 1.122 | V | 1.067 min, missed in 1 sample |
-| Loop closing after TRIP | FIRE's fall, `downhop` at tt, nominal and samples | 21.6 | 26.4 (15 pF) | 27.0 | ns | |
+| Quiescent current | dropper idle, tt only | | 154.3 | | uA | 160 max |
+| Down-hop time, 15 pF | request to 1.115 V, 10 uA, single hop from a settled 1.4 V | 3.62 | 3.89 | 4.13 | ns | 10 max |
+| Down-hop time, 30 pF | request to 1.115 V, 10 uA, single hop from a settled 1.4 V | 6.74 | 7.32 | 7.53 | ns | 10 max |
+| Down-hop time, hop train, 15 pF | slowest of six hops at READY's rate (one each 390 ns), 10 uA | 3.61 | 3.90 | 4.11 | ns | 10 max (own row) |
+| Down-hop time, hop train, 30 pF | slowest of six hops at READY's rate, 10 uA | 6.74 | 7.32 | 7.52 | ns | 10 max (own row) |
+| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0808 | 1.0923 | 1.0987 | V | |
+| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0838 | 1.0882 | 1.0885 | V | |
+| Level error at 50 ns, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 0.03 | 12.3 (15 pF, 10 uA) | 21.3 | mV | 33 max |
+| Level error at 50 ns, hop train | worst of six hops at READY's rate, 10 uA and 5 mA | 0.6 | 14.2 (15 pF, 10 uA) | 23.4 | mV | 33 max (own row) |
+| Lowest level, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner, single hop from a settled 1.4 V | 1.0759 | 1.0923 (15 pF, 10 uA) | 1.0987 | V | 1.067 min |
+| Lowest level, hop train | worst of six hops at READY's rate, 10 uA and 5 mA | 1.0687 | 1.0878 (15 pF, 5 mA) | 1.0985 | V | 1.067 min (own row) |
+| Level error at 50 ns, mismatch | 15 and 30 pF, 10 uA, 100 samples | 0.1 | | 43.0 | mV | 33 max, missed in 6 samples |
+| Lowest level, mismatch | 15 and 30 pF, 10 uA, 100 samples | 1.0476 | | 1.1175 | V | 1.067 min, missed in 15 samples |
+| Loop closing after TRIP | FIRE's fall, `downhop` at tt, nominal and samples | 21.5 | 26.3 (15 pF) | 27.0 | ns | |
 | Peak after the loop closes | tt, 15 pF, 10 uA and 5 mA | | 1.114, 1.135 | | V | |
 | Up-hop settling, 10 uA | 1.1 to 1.4 V within 2%, 30 pF | 132 | 192 | 245 | ns | 300 max |
 | Up-hop settling, 5 mA | 1.1 to 1.4 V within 2%, 30 pF | 138 | 195 | 287 | ns | 300 max |
@@ -75,7 +79,7 @@ figure outside its limit is marked "missed".
 | Phase margin in the hop | hold follower, Miller-plate follower, hold servo; 10 uA and 5 mA | 54.8 | 60.2 | 90.1 | deg | 45 min |
 | Output at 5 mA | VDD 1.71 V, ss, -40 and 85 C | 1.4002 | | 1.4039 | V | 1.37 min |
 | Level after start-up | supply ramp from 0 V | 1.4024 | 1.4057 | 1.4085 | V | 1.372 to 1.428 |
-| Model landing less transistors | tt, 15 and 30 pF | -4.96 | -4.96 (15 pF) | -3.58 | mV | 10 max |
+| Model landing less transistors | tt, 15 and 30 pF | -1.23 | -1.10 (15 pF) | -1.10 | mV | 10 max |
 | Held pass current error, 5 mA | 20 ns after FIRE | +0.70 | +0.93 | +2.04 | % | +-2 (own row), missed at ss_hot |
 | Held pass current error, 1 mA | 20 ns after FIRE | -0.62 | +0.58 | +0.67 | % | |
 | Held pass current error, 10 uA | 20 ns after FIRE | -2.4 | +5.7 | +9.7 | uA | +-2 (own row), missed |
@@ -84,14 +88,16 @@ figure outside its limit is marked "missed".
 | Midpoint comparator offset, sigma | FIRE high, 20 samples, tt and ss_cold | 2.87 | 2.87 | 3.22 | mV | 3 max (own row), missed at ss_cold |
 | Midpoint comparator delay | worst of 40, 70 and 100 mV/ns | 0.48 | 0.52 | 0.53 | ns | 0.40 max (own row), missed |
 | Timer trip spread, sigma | 0.5 and 2 ns windows, 20 samples | 82 | 82 | 101 | ps | 60 max (own row), missed |
-| Dropper current spread, sigma/mean | 20 samples, tt and ss_cold | 3.70 | 3.70 | 3.94 | % | 3 max (own row), missed |
+| Dropper current spread, sigma/mean | 20 samples, tt and ss_cold | 3.94 | 3.94 | 4.30 | % | 3 max (own row), missed |
+| VGD rail loop phase margin | driver and dropper drawn, `signoff/ad_driver.toml` | 70.5 | | 75.8 | deg | 45 min (own row) |
+| VGD rail start-up | supply and IBN from 0 V over 1 us, VGD within 2 mV | 3.6 | | 3.96 | us | 10 max (own row) |
 | Sequencer setup slack | routed, slow and fast, 5% derate | | 5.545 | | ns | 0 min |
 | Sequencer hold slack | routed, slow and fast, 5% derate | | 0.089 | | ns | 0 min |
 | Sequencer routing and DRC violations | routed | | 0 | | | 0 max |
 
 The whole-circuit function run (down-hop, up-hop, a rejected overlapping request and a hop
 at 5 mA, with the sequencer in d_cosim) counts no error at any corner; its 5 mA down-hop
-is 0.1 to 22.2 mV off 1.1 V at 50 ns and never below 1.090 V. A reset during the hold
+is 0.01 to 21.9 mV off 1.1 V at 50 ns and never below 1.084 V. A reset during the hold
 phase brings VDDINT back within 2.6 to 7.0 mV of 1.4 V after 300 ns.
 
 ## 5. Down-hop sequence
@@ -103,7 +109,10 @@ the pass device, its drain held at the ladder's 1.1 V tap, is compared with 11/1
 current sampled at 1.4 V before FIRE, and the hold follower moves the pass gate until the
 two agree. A second follower keeps the top plate of Cc at the gate's voltage. The midpoint
 comparator asserts MID when VDDINT crosses VMID, and the timer raises TRIP when C2 reaches
-C1, which turns the dropper off. The sequencer sees TRIP through two flip-flops, lowers FIRE
+C1, which turns the dropper off. The dropper's gate is driven to the VGD rail, which a
+follower holds where the dropper's reference stack carries the rail current, so the gate
+drive and the dropper current keep their level when down-hops follow one another at the
+rate that READY allows. The sequencer sees TRIP through two flip-flops, lowers FIRE
 and raises READY, and the regulator's loop closes as FIRE falls. A request while READY is low is rejected. If TRIP does not come within 8
 cycles, FIRE falls and ERR is set until reset. The up-hop lowers SEL_LO, and the regulator
 slews VDDINT to 1.4 V.
@@ -140,14 +149,15 @@ figures at 10, 15 and 30 pF (`make landing`):
 The dropper, driver, replica and timer are drawn in Magic (`layout/draw.tcl`), with C1 and C2
 as a common-centroid row with dummies and the dropper's units interleaved with its reference
 stack. Each signs off in a configuration of its own with zero DRC errors and an LVS match.
-The bounding boxes of the drawn cells (`make layout`) are listed below. The driver's area is
-mostly the 18 pF of MIM on its VGD rail, and the replica holds a copy of the driver.
+The bounding boxes of the drawn cells (`make layout`) are listed below. The driver is one
+row of devices over a bank of ten MIM units (18 pF on its VGD rail), five to a row, and the
+replica holds a copy of the driver and of the dropper array.
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | ad_dropper | 33.5 | 61.5 | 2056 |
-| ad_driver | 93.1 | 176.2 | 16407 |
-| ad_replica | 103.8 | 176.2 | 18283 |
+| ad_driver | 193.0 | 83.4 | 16089 |
+| ad_replica | 196.8 | 92.1 | 18127 |
 | ad_timer | 189.4 | 46.5 | 8817 |
 
 The amplifier, pass device, ladders, bias cell and midpoint comparator are not drawn. The

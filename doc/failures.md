@@ -9,10 +9,10 @@ The rows still missed are listed below with their best figure from the last
 
 | Row | Best figure | Attempts recorded |
 |---|---|---|
-| landing_50ns, undershoot (mismatch samples) | 47.5 mV; 1 of 100 samples at 1.0665 V | 16, 23, 34, 38, 40, 50 to 52, 59 |
+| landing_50ns, undershoot (mismatch samples) | 43.0 mV (6 of 100 samples outside); 15 of 100 samples below 1.067 V, lowest 1.0476 V | 16, 23, 34, 38, 40, 50 to 52, 59, 64 |
 | held_current_light | -2.4 to +9.7 uA 20 ns after FIRE | 59 |
 | held_current_heavy | +2.04% at ss_hot | 63 |
-| dropper_spread | 3.94% at ss_cold | 19, 20, 21 |
+| dropper_spread | 4.30% at ss_cold | 19, 20, 21, 64 |
 | timer_spread | 101 ps at ss_cold | 22, 40, 41, 50 |
 | midpoint_offset | 3.22 mV at ss_cold | 16, 18, 35 |
 | midpoint_delay | 0.53 ns | 12, 17, 18 |
@@ -731,3 +731,40 @@ The rows still missed are listed below with their best figure from the last
   moved the model's agreement to -10.4 mV, section 9 of the design review). Not kept.
 - Left: a cascode under X that holds the copier units' drains at H would remove the term;
   the row stays listed.
+
+## 64. Down-hops at READY's rate ran the gate rail down
+
+- Symptom: with one down-hop every 390 ns (each at the first READY after an up-hop), the
+  down-hop at 30 pF and 10 uA slowed from 7.1 to 7.5 ns on the first hop to 10.5 to
+  11.3 ns on the sixth at every corner, and VGD fell from 0.803 to 0.762 V at tt
+  (``hoptrain``, drawn blocks extracted).
+- Cause: each hop took 0.5 to 0.7 pC from the 18 pF VGD rail, about 8 mV when FIRE joined
+  G to the rail and 20 mV more at TRIP, while MN7 already pulled G down and the
+  transmission gate had not yet opened. The diode-connected stack restored the rail with
+  about 260 ns (C1 over the stack's 70 uS), so at 390 ns the deficit added up, and at the
+  stack's inversion level 1 mV of VGD is about 2% of dropper current. The replica's rail
+  was built the same way.
+- Tried: an integrating loop (RD to VSS through R and C) wound up and left VGD 5 to 18 mV
+  high, which only the sink could bring down; source degeneration of the follower made that
+  worse; a narrow IBN copy (1.85/14 um) moved the rail current with corner by up to 8% and
+  the replica delay by 32 ps (block prototype, five corners).
+- Fix: both rails are regulated. The stack's top drain is split from its gates onto RD,
+  which the rail current feeds; an lvt follower from VDD (18/0.5 um, 0.5 uA) drives VGD
+  from RD, and a matched diode (6/0.5 um on 0.17 uA) with a 0.42/1 um pfet in a well of
+  its own sets its rest level, so at rest the stack carries exactly the rail current and
+  the loop is first order on C1 (phase margin 70.5 deg or more, ``rail_phase_margin``).
+  IBN is copied by two 4.5/14 um devices in series into 8/8 um mirrors (1:6), and a
+  4/0.15 um nfet on ``on``, driven by TRIP, opens the switch's nfet at once, which takes
+  the sag at TRIP from about 20 to 3 mV (block prototype, tt).
+- Result (``signoff run signoff/autodrop.toml``, drawn blocks extracted): the slowest hop of
+  the train is 7.52 ns (ff_hot, 30 pF, 10 uA), VGD stays within 0.6 mV from hop to hop at
+  every corner, the level at 50 ns is 23.4 mV from 1.1 V at worst and the lowest level
+  1.0687 V. The quiescent current is 154.25 uA against 154.10 uA before. The driver's
+  tau_ON at ss_cold rose from 0.287 to 0.297 ns (``gate_rise``, 0.3 ns limit).
+- Left open: the mismatch rows moved. ``landing_50ns`` went from 47.5 mV (3 of 100 samples
+  outside) to 43.0 mV (6 of 100), ``undershoot`` from 1.0665 V (1 of 100) to 1.0476 V
+  (15 of 100, samples 4 and 8 at every corner), and ``dropper_spread`` from 3.94 to 4.30%
+  at ss_cold. The extracted replica's delay spreads 80 ps against 57 ps before
+  (``replica_block``, 60 samples, ss_cold), while on the schematic it fell from 42 to
+  35 ps; a loop resistor four times longer left it at 92 ps, so the follower's offset is
+  not the cause, and the source in the redrawn replica is not yet found.
