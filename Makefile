@@ -126,6 +126,15 @@ crossings: all
 	    --out build/crossings/downhop > build/crossings.downhop.txt; \
 	    status=$$?; cat build/crossings.downhop.txt; exit $$status
 
+# a down-hop requested 3, 4 and 8 us after the supplies, VREF and IBIAS rise
+# from 0 V over 100 ns, 15 pF and 10 uA, at every corner (run outside CI)
+STARTUP    := benches/startup/startup.toml
+.PHONY: hop-after-startup
+hop-after-startup: all
+	signoff sim $(STARTUP) hop_after_startup --samples 0 --at hopat=3005n,4005n,8005n \
+	    --at cload=15p --at iload=10u -j 4 --out build/startup \
+	    > build/startup.txt; status=$$?; cat build/startup.txt; exit $$status
+
 # model's landing from 10 to 40 pF at each corner, from the parameter files
 # that the model bench writes, with the transistors' landing beside it; one
 # corner at a time, because each run holds two ngspice jobs (outside CI).

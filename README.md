@@ -109,7 +109,7 @@ and greatest values and the curves.
 | function_typical | 0 errors | 0 | | | met |
 | function | 0 errors | 0 | 0 at every corner | | met |
 | hold_stability | 45 deg or more | 60.2 deg | 54.8 deg (ss_hot, 15 pF, 5 mA, hold servo) | 9.8 deg | met |
-| startup | 1.372 to 1.428 V | 1.4057 V | 1.4024 V (lowest), 1.4085 V (highest) | 19.5 mV | met |
+| startup | 1.372 to 1.428 V, level after the ramp; a down-hop meets its rows from 4 us after power-up (`make hop-after-startup`) | 1.4057 V | 1.4024 V (lowest), 1.4085 V (highest) | 19.5 mV | met |
 | logic_bench | 0 failures | 0 | | | met |
 | logic_reset | 0 unknown outputs | 0 | | | met |
 | setup_slack | 0 ns or more | 5.545 ns (slow corner is the worse) | | 5.545 ns | met |
@@ -277,7 +277,9 @@ of the bias cell, ladder and sequencer with `make block BENCH=ad_ladder CORNER=t
 `make extract` writes the merged netlists of the drawn cells into `build/merged/`,
 `make landing` runs the model bench at every corner and plots `doc/landing_vs_cl.png`, and
 `make crossings` runs the block testbenches and the down-hop at the crossings of the
-operating ranges (`benches/crossings/crossings.toml`, outside CI).
+operating ranges (`benches/crossings/crossings.toml`, outside CI), and `make
+hop-after-startup` requests a down-hop 3, 4 and 8 us after power-up at every corner
+(`benches/startup/startup.toml`, outside CI).
 
 ## 4. Tools
 

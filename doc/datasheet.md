@@ -78,7 +78,7 @@ figure outside its limit is marked "missed".
 | Phase margin, mid loads | 200 uA and 1 mA | 53.8 | 73.5 | 122.6 | deg | 45 min (own row) |
 | Phase margin in the hop | hold follower, Miller-plate follower, hold servo; 10 uA and 5 mA | 54.8 | 60.2 | 90.1 | deg | 45 min |
 | Output at 5 mA | VDD 1.71 V, ss, -40 and 85 C | 1.4002 | | 1.4039 | V | 1.37 min |
-| Level after start-up | supply ramp from 0 V | 1.4024 | 1.4057 | 1.4085 | V | 1.372 to 1.428 |
+| Level after start-up | supply ramp from 0 V; a down-hop meets its rows from 4 us after the ramp (section 5) | 1.4024 | 1.4057 | 1.4085 | V | 1.372 to 1.428 |
 | Model landing less transistors | tt, 15 and 30 pF | -1.23 | -1.10 (15 pF) | -1.10 | mV | 10 max |
 | Held pass current error, 5 mA | 20 ns after FIRE | +0.70 | +0.93 | +2.04 | % | +-2 (own row), missed at ss_hot |
 | Held pass current error, 1 mA | 20 ns after FIRE | -0.62 | +0.58 | +0.67 | % | |
@@ -113,7 +113,7 @@ C1, which turns the dropper off. The dropper's gate is driven to the VGD rail, w
 follower holds where the dropper's reference stack carries the rail current, so the gate
 drive and the dropper current keep their level when down-hops follow one another at the
 rate that READY allows. The sequencer sees TRIP through two flip-flops, lowers FIRE
-and raises READY, and the regulator's loop closes as FIRE falls. A request while READY is low is rejected. If TRIP does not come within 8
+and raises READY, and the regulator's loop closes as FIRE falls. A request while READY is low is rejected. After power-up, a down-hop meets its rows from 4 us after VDD, VREF and IBIAS reach their levels, once the VGD rails and the bias lines have settled (`make hop-after-startup`: all three ramped from 0 V over 100 ns, 15 pF, 10 uA, drawn blocks extracted, every corner: 4.32 ns, 17.0 mV at 50 ns and 1.0792 V lowest at worst). READY, which the sequencer raises 32 clock cycles after reset, does not show this, and a down-hop requested earlier fails: one requested 3 us after the ramp never reached 1.115 V at tt. If TRIP does not come within 8
 cycles, FIRE falls and ERR is set until reset. The up-hop lowers SEL_LO, and the regulator
 slews VDDINT to 1.4 V.
 
