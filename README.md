@@ -125,9 +125,9 @@ at ss_hot and 5 mA), quiescent (3.6% of 160 uA), hoptrain_undershoot (1.7 mV of 
 at ss_cold, 15 pF and 5 mA) and hold_slack, which has no scale of its own. The mismatch rows landing_50ns and undershoot miss through the release level's
 spread over the samples, which the timer, the midpoint comparator and the dropper
 current's spread set (their own rows below), and at 10 uA also through the hold's slow
-servo (section 1). The extracted replica's delay spreads 80 ps (ss_cold, 60 samples), against
-57 ps before the VGD rails were regulated, and that rise is not yet traced (`doc/failures.md`,
-section 64). They are listed in `signoff/pending`.
+servo (section 1). The ten fixed-seed samples are shared by every corner, and two of them now
+land low at every corner; the regulated VGD rails widen the replica delay's spread from 54 to
+60 ps (`doc/failures.md`, section 64). They are listed in `signoff/pending`.
 
 The project keeps rows of its own, from reviews of the plan and of the built macro. They
 are listed below in the same way.

@@ -764,7 +764,12 @@ The rows still missed are listed below with their best figure from the last
 - Left open: the mismatch rows moved. ``landing_50ns`` went from 47.5 mV (3 of 100 samples
   outside) to 43.0 mV (6 of 100), ``undershoot`` from 1.0665 V (1 of 100) to 1.0476 V
   (15 of 100, samples 4 and 8 at every corner), and ``dropper_spread`` from 3.94 to 4.30%
-  at ss_cold. The extracted replica's delay spreads 80 ps against 57 ps before
-  (``replica_block``, 60 samples, ss_cold), while on the schematic it fell from 42 to
-  35 ps; a loop resistor four times longer left it at 92 ps, so the follower's offset is
-  not the cause, and the source in the redrawn replica is not yet found.
+  at ss_cold. The ten fixed-seed samples are shared by every corner, and ngspice draws the
+  devices in netlist order, so the replica's new devices redraw the replica, timer, driver
+  and dropper of every sample; two of the ten draws now land low at every corner. At
+  ss_cold, 15 pF the lowest level over the ten samples has a mean of 1.0737 V and a sigma
+  of 14.5 mV, against 1.0801 V and 13.6 mV before (``downhop``, extracted). The regulated
+  rail itself widens the replica delay's spread from 54 to 60 ps (70 seeds, ss_cold, the
+  same draws with the replica's rail put back to a diode, extracted replica), and the
+  follower's level offset adds about 1.4% to the dropper current's spread. A loop
+  resistor four times longer left the replica delay's spread unchanged.
