@@ -624,7 +624,7 @@ change, passed 10 of 29 items.
      - Down-hops at READY's rate ran VGD down, 11.3 ns by the sixth hop.
      - blocks downhop
      - Regulated VGD rails; TRIP opens the switch's nfet (Design failures, section 64).
-     - ``hoptrain_*`` rows: 7.52 ns worst; ``rail_phase_margin``, ``rail_startup``.
+     - ``hoptrain_*`` rows: 7.69 ns worst; ``rail_phase_margin``, ``rail_startup``.
 
 9. Review of the sensed hold
 ============================

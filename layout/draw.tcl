@@ -475,7 +475,7 @@ proc draw_ad_driver {} {
     # so FIRE, onb and on stay short, and the transmission gate last, so G
     # ends at the right edge.
     set devices {
-        {group   nfet 4.5 14 {pb IBN - IBN VSS IBN - IBN VGD} IBN VSS}
+        {group   nfet 4.4 14 {pb IBN - IBN VSS IBN - IBN VGD} IBN VSS}
         {group   pfet 8   8  {RD pb VDD pb RD pb VDD} pb VDD}
         {pfet    8    8    1 pb    pb    VDD  VDD}
         {pfet    2    8    1 B     pb    VDD  VDD}

@@ -57,7 +57,7 @@ testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 | ad_pass | VDD VSS G DRV VOUT IADAPT HOP VLO F IBN | pfet_01v8 pass device of 88 fingers of 4/0.25 um, a 1:88 adaptive-bias copy, Cc 0.8 pF with Rz 44 kOhm, the 31 kOhm minimum load, and the sensed hold: a 1:44 sense copy whose drain an equalizer holds at VOUT between hops and at VLO in the hop, a 14-unit current copier of which 3 units are cut in the hop, 1 pF of integrator on the copier node and a 0.1 pF level shift onto F |
 | ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS pair 40/0.3 um, low-threshold loads 8/0.6 um, 175 uA more tail while FIRE is high; offset sigma 2.87 mV, t_dm 0.49 to 0.52 ns, 21.5 uA idle |
 | ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.8/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator with a 12/0.3 um pair, a two-gate trip path, a maximum on-time ramp (12.2 ns on the schematic, 15.3 ns drawn); trip spread sigma 116 ps on the schematic, 82 ps drawn |
-| ad_driver | VDD VSS VGD FIRE TRIP G IBN RD | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, a TRIP switch that opens the gate's nfet at once, and the regulated rail: 4 uA into the stack's drain RD, an lvt follower (18/0.5 um, 0.5 uA) from RD onto VGD whose rest level a matched diode and a 0.42/1 um pfet set, and 18 pF; tau_ON 0.297 ns drawn at ss_cold, rail loop 70.5 deg or more |
+| ad_driver | VDD VSS VGD FIRE TRIP G IBN RD | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, a TRIP switch that opens the gate's nfet at once, and the regulated rail: 4 uA into the stack's drain RD, an lvt follower (18/0.5 um, 0.5 uA) from RD onto VGD whose rest level a matched diode and a 0.42/1 um pfet set, and 18 pF; tau_ON 0.296 ns drawn at ss_cold, rail loop 70.5 deg or more |
 | ad_dropper | D G S R RD | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack (16 in series of 16 units) with its gates on R and its top drain on RD; 1.31 to 1.35 mA at 1.1 V over the corners (`dropper_sink`, drawn) |
 | ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own regulated rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.15/2.15 um, MOS rather than MIM so that t_rep follows the transistors |
 
@@ -96,16 +96,16 @@ and greatest values and the curves.
 
 | Row | Limit | tt figure | Worst figure | Margin | Status |
 |---|---|---|---|---|---|
-| downhop | 10 ns or less, single hop from a settled 1.4 V | 3.89 ns (15 pF), 7.32 ns (30 pF) | 7.53 ns (ff_hot, 30 pF); 7.52 ns in the hop train (hoptrain_downhop) | 2.47 ns | met |
-| landing_50ns | 33 mV or less, 10 mismatch samples | 12.3 mV (15 pF), 1.4 mV (30 pF), nominal | 43.0 mV (ss_hot, 15 pF, sample 7); 6 of 100 outside | -10.0 mV | missed, listed |
-| undershoot | 1.067 V or more, 10 mismatch samples | 1.0923 V (15 pF), 1.0882 V (30 pF), nominal | 1.0476 V (ss_cold, 15 pF, sample 8); 15 of 100 below | -19.4 mV | missed, listed |
-| landing_50ns_loads | 33 mV or less at 1 and 5 mA | 12.3, 0.6 mV (15 pF); 7.2, 3.1 mV (30 pF) | 21.3 mV (ss_hot, 30 pF, 5 mA) | 11.7 mV | met |
-| undershoot_loads | 1.067 V or more at 1 and 5 mA, single hop from a settled 1.4 V | 1.090, 1.091 V (15 pF); 1.086, 1.093 V (30 pF) | 1.0759 V (ff_hot, 15 pF, 5 mA); 1.0687 V in the hop train (ss_cold, 15 pF, 5 mA, hoptrain_undershoot) | 8.9 mV | met |
+| downhop | 10 ns or less, single hop from a settled 1.4 V | 3.97 ns (15 pF), 7.32 ns (30 pF) | 7.70 ns (ss_hot, 30 pF); 7.69 ns in the hop train (hoptrain_downhop) | 2.30 ns | met |
+| landing_50ns | 33 mV or less, 10 mismatch samples | 13.1 mV (15 pF), 1.2 mV (30 pF), nominal | 45.2 mV (ss_hot, 15 pF, sample 7); 5 of 100 outside | -12.2 mV | missed, listed |
+| undershoot | 1.067 V or more, 10 mismatch samples | 1.0935 V (15 pF), 1.0885 V (30 pF), nominal | 1.0491 V (ss_cold, 15 pF, sample 8); 13 of 100 below | -17.9 mV | missed, listed |
+| landing_50ns_loads | 33 mV or less at 1 and 5 mA | 12.4, 0.6 mV (15 pF); 7.3, 3.1 mV (30 pF) | 21.3 mV (ss_hot, 30 pF, 5 mA) | 11.7 mV | met |
+| undershoot_loads | 1.067 V or more at 1 and 5 mA, single hop from a settled 1.4 V | 1.091, 1.091 V (15 pF); 1.086, 1.094 V (30 pF) | 1.0764 V (ff_hot, 15 pF, 5 mA); 1.0689 V in the hop train (ss_cold, 15 pF, 5 mA, hoptrain_undershoot) | 9.4 mV | met |
 | uphop | 300 ns or less | 192 ns (10 uA), 195 ns (5 mA) | 287 ns (ss_hot, 5 mA) | 13 ns | met, thin |
 | phase_margin | 45 deg or more | 55.0 deg (30 pF, 10 uA, 1.1 V) | 51.4 deg (ff_hot, 30 pF, 10 uA, 1.1 V) | 6.4 deg | met |
 | headroom | 1.37 V or more | (row at ss only) | 1.4002 V (ss_cold) | 30.2 mV | met |
-| quiescent | 160 uA or less | 154.3 uA | (row at tt only) | 5.7 uA | met, thin |
-| model_agreement | 10 mV or less | -1.1 mV (15 pF), -1.2 mV (30 pF) | (row at tt only) | 8.8 mV | met |
+| quiescent | 160 uA or less | 154.0 uA | (row at tt only) | 6.0 uA | met, thin |
+| model_agreement | 10 mV or less | -1.2 mV (15 pF), -1.0 mV (30 pF) | (row at tt only) | 8.8 mV | met |
 | function_typical | 0 errors | 0 | | | met |
 | function | 0 errors | 0 | 0 at every corner | | met |
 | hold_stability | 45 deg or more | 60.2 deg | 54.8 deg (ss_hot, 15 pF, 5 mA, hold servo) | 9.8 deg | met |
@@ -115,19 +115,19 @@ and greatest values and the curves.
 | setup_slack | 0 ns or more | 5.545 ns (slow corner is the worse) | | 5.545 ns | met |
 | hold_slack | 0 ns or more | 0.089 ns (fast corner is the worse) | | 89 ps | met, thin |
 | route_violations | 0 | 0 | | | met |
-| downhop_fast (stretch) | 5 ns or less | 3.89 ns (15 pF), 7.32 ns (30 pF) | | | missed at 30 pF |
-| landing_tight (stretch) | 15 mV or less | 7.7 mV (15 pF), 11.9 mV (30 pF) | | 3.1 mV | met |
+| downhop_fast (stretch) | 5 ns or less | 3.97 ns (15 pF), 7.32 ns (30 pF) | | | missed at 30 pF |
+| landing_tight (stretch) | 15 mV or less | 6.5 mV (15 pF), 11.5 mV (30 pF) | | 3.5 mV | met |
 
 A row counts as thin when its margin is less than a tenth of its limit; for a row whose
 limit is a level (undershoot, headroom, start-up) the margin is set against the distance of
 the limit from the nominal level (33, 30 and 28 mV). Thin rows: uphop (4.4% of 300 ns,
-at ss_hot and 5 mA), quiescent (3.6% of 160 uA), hoptrain_undershoot (1.7 mV of 33 mV,
+at ss_hot and 5 mA), quiescent (3.8% of 160 uA), hoptrain_undershoot (1.9 mV of 33 mV,
 at ss_cold, 15 pF and 5 mA) and hold_slack, which has no scale of its own. The mismatch rows landing_50ns and undershoot miss through the release level's
 spread over the samples, which the timer, the midpoint comparator and the dropper
 current's spread set (their own rows below), and at 10 uA also through the hold's slow
 servo (section 1). The ten fixed-seed samples are shared by every corner, and two of them now
-land low at every corner; the regulated VGD rails widen the replica delay's spread from 54 to
-60 ps (`doc/failures.md`, section 64). They are listed in `signoff/pending`.
+land low at nearly every corner; the regulated VGD rails widen the replica delay's spread from 56 to
+62 ps (`doc/failures.md`, section 64). They are listed in `signoff/pending`.
 
 The project keeps rows of its own, from reviews of the plan and of the built macro. They
 are listed below in the same way.
@@ -135,13 +135,13 @@ are listed below in the same way.
 | Row | Limit | tt figure | Worst figure | Margin | Status |
 |---|---|---|---|---|---|
 | heavy_landing | 33 mV or less at 5 mA | 3.0 mV | 21.9 mV (ss_hot) | 11.1 mV | met |
-| heavy_undershoot | 1.067 V or more at 5 mA | 1.0939 V | 1.0839 V (ff_hot) | 16.9 mV | met |
+| heavy_undershoot | 1.067 V or more at 5 mA | 1.0944 V | 1.0851 V (ff_hot) | 18.1 mV | met |
 | phase_margin_midload | 45 deg or more at 200 uA and 1 mA | 73.5 deg (30 pF, 1 mA, 1.4 V) | 53.8 deg (ss_cold, 1 mA, 30 pF) | 8.8 deg | met |
-| landing_decades | 33 mV or less at 10 uA, 100 uA, 1 and 5 mA | 12.3, 6.7, 12.3, 0.6 mV (15 pF) | 21.3 mV (ss_hot, 30 pF, 5 mA) | 11.7 mV | met |
-| undershoot_decades | 1.067 V or more at the same loads, single hop from a settled 1.4 V | 1.092, 1.095, 1.090, 1.091 V (15 pF) | 1.0759 V (ff_hot, 15 pF, 5 mA) | 8.9 mV | met |
-| hoptrain_downhop | 10 ns or less, slowest of six hops at READY's rate, 10 uA | 3.90 ns (15 pF), 7.32 ns (30 pF) | 7.52 ns (ff_hot, 30 pF) | 2.48 ns | met |
-| hoptrain_landing | 33 mV or less, worst hop, 10 uA and 5 mA | 14.2, 0.6 mV (15 pF); 1.4, 3.9 mV (30 pF) | 23.4 mV (ss_hot, 15 pF, 10 uA) | 9.6 mV | met |
-| hoptrain_undershoot | 1.067 V or more, worst hop, 10 uA and 5 mA | 1.092, 1.088 V (15 pF); 1.088, 1.091 V (30 pF) | 1.0687 V (ss_cold, 15 pF, 5 mA) | 1.7 mV | met, thin |
+| landing_decades | 33 mV or less at 10 uA, 100 uA, 1 and 5 mA | 13.1, 7.0, 12.4, 0.6 mV (15 pF) | 21.3 mV (ss_hot, 30 pF, 5 mA) | 11.7 mV | met |
+| undershoot_decades | 1.067 V or more at the same loads, single hop from a settled 1.4 V | 1.093, 1.095, 1.091, 1.091 V (15 pF) | 1.0764 V (ff_hot, 15 pF, 5 mA) | 9.4 mV | met |
+| hoptrain_downhop | 10 ns or less, slowest of six hops at READY's rate, 10 uA | 3.96 ns (15 pF), 7.32 ns (30 pF) | 7.69 ns (ss_hot, 30 pF) | 2.31 ns | met |
+| hoptrain_landing | 33 mV or less, worst hop, 10 uA and 5 mA | 15.2, 0.6 mV (15 pF); 1.2, 3.9 mV (30 pF) | 23.6 mV (ss_hot, 15 pF, 10 uA) | 9.4 mV | met |
+| hoptrain_undershoot | 1.067 V or more, worst hop, 10 uA and 5 mA | 1.093, 1.088 V (15 pF); 1.089, 1.091 V (30 pF) | 1.0689 V (ss_cold, 15 pF, 5 mA) | 1.9 mV | met, thin |
 | reset_in_hold | 28 mV or less | 5.5 mV | 7.0 mV (ff_hot) | 21.0 mV | met |
 | pass_drive | 14.4 uA/um or more at ss | (row at ss only) | 20.4 uA/um (ss_cold) | 6.0 uA/um | met |
 | pass_leakage | 5 uA or less at ff_hot | (row at ff_hot only) | 0.08 nA | 5 uA | met |
@@ -150,7 +150,7 @@ are listed below in the same way.
 | midpoint_offset | sigma 3 mV or less, 20 samples | 2.87 mV | 3.22 mV (ss_cold) | -0.22 mV | missed, listed |
 | midpoint_delay | 0.40 ns or less | 0.52 ns | 0.53 ns (ss_hot) | -0.13 ns | missed, listed |
 | timer_spread | sigma 60 ps or less, 20 samples | 82 ps | 101 ps (ss_cold) | -41 ps | missed, listed |
-| dropper_spread | sigma/mean 3% or less, 20 samples | 3.94% | 4.30% (ss_cold) | -1.30% | missed, listed |
+| dropper_spread | sigma/mean 3% or less, 20 samples | 3.95% | 4.32% (ss_cold) | -1.32% | missed, listed |
 
 The down-hop prints the time from TRIP to the loop's closing and the peak of VDDINT after
 it (`close_ns`, `peak_after_close_v`): the loop closes 22 to 27 ns after TRIP, as the
@@ -163,8 +163,8 @@ on the extracted block at the five corners.
 | Configuration | Row | Limit | Figure, drawn | Verdict |
 |---|---|---|---|---|
 | ad_dropper | sink_current, 1.1 V, 3.6 uA reference | 1.2 to 1.5 mA | 1.31 to 1.35 mA over the corners | SIGNOFF PASS |
-| ad_driver | gate_rise (tau_ON); rail_phase_margin; rail_startup | 0.3 ns or less; 45 deg or more; 10 us or less | 0.297 ns at ss_cold, 3 ps margin; 70.5 deg at ff_hot; 3.96 us at ss_hot | SIGNOFF PASS |
-| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.45 (ff_cold) to 2.17 ns | SIGNOFF PASS |
+| ad_driver | gate_rise (tau_ON); rail_phase_margin; rail_startup | 0.3 ns or less; 45 deg or more; 10 us or less | 0.296 ns at ss_cold, 4 ps margin; 70.5 deg at ff_hot; 4.02 us at ss_hot | SIGNOFF PASS |
+| ad_replica | rep_delay, FIRE to REP | 1.2 to 2.7 ns | 1.47 (ff_cold) to 2.19 ns (ss_hot) | SIGNOFF PASS |
 | ad_timer | timer_hold_without_mid | 0.2 V or less | 1.8 to 6.3 mV | SIGNOFF PASS |
 
 At the crossings of process, temperature, supply and passives (`make crossings`, outside

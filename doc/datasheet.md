@@ -57,20 +57,20 @@ figure outside its limit is marked "missed".
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Quiescent current | dropper idle, tt only | | 154.3 | | uA | 160 max |
-| Down-hop time, 15 pF | request to 1.115 V, 10 uA, single hop from a settled 1.4 V | 3.62 | 3.89 | 4.13 | ns | 10 max |
-| Down-hop time, 30 pF | request to 1.115 V, 10 uA, single hop from a settled 1.4 V | 6.74 | 7.32 | 7.53 | ns | 10 max |
-| Down-hop time, hop train, 15 pF | slowest of six hops at READY's rate (one each 390 ns), 10 uA | 3.61 | 3.90 | 4.11 | ns | 10 max (own row) |
-| Down-hop time, hop train, 30 pF | slowest of six hops at READY's rate, 10 uA | 6.74 | 7.32 | 7.52 | ns | 10 max (own row) |
-| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0808 | 1.0923 | 1.0987 | V | |
-| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0838 | 1.0882 | 1.0885 | V | |
-| Level error at 50 ns, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 0.03 | 12.3 (15 pF, 10 uA) | 21.3 | mV | 33 max |
-| Level error at 50 ns, hop train | worst of six hops at READY's rate, 10 uA and 5 mA | 0.6 | 14.2 (15 pF, 10 uA) | 23.4 | mV | 33 max (own row) |
-| Lowest level, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner, single hop from a settled 1.4 V | 1.0759 | 1.0923 (15 pF, 10 uA) | 1.0987 | V | 1.067 min |
-| Lowest level, hop train | worst of six hops at READY's rate, 10 uA and 5 mA | 1.0687 | 1.0878 (15 pF, 5 mA) | 1.0985 | V | 1.067 min (own row) |
-| Level error at 50 ns, mismatch | 15 and 30 pF, 10 uA, 100 samples | 0.1 | | 43.0 | mV | 33 max, missed in 6 samples |
-| Lowest level, mismatch | 15 and 30 pF, 10 uA, 100 samples | 1.0476 | | 1.1175 | V | 1.067 min, missed in 15 samples |
-| Loop closing after TRIP | FIRE's fall, `downhop` at tt, nominal and samples | 21.5 | 26.3 (15 pF) | 27.0 | ns | |
+| Quiescent current | dropper idle, tt only | | 154.0 | | uA | 160 max |
+| Down-hop time, 15 pF | request to 1.115 V, 10 uA, single hop from a settled 1.4 V | 3.70 | 3.97 | 4.21 | ns | 10 max |
+| Down-hop time, 30 pF | request to 1.115 V, 10 uA, single hop from a settled 1.4 V | 6.86 | 7.32 | 7.70 | ns | 10 max |
+| Down-hop time, hop train, 15 pF | slowest of six hops at READY's rate (one each 390 ns), 10 uA | 3.69 | 3.96 | 4.19 | ns | 10 max (own row) |
+| Down-hop time, hop train, 30 pF | slowest of six hops at READY's rate, 10 uA | 6.86 | 7.32 | 7.69 | ns | 10 max (own row) |
+| Landing level, 15 pF | dropper current down to 5%, 10 uA | 1.0812 | 1.0935 | 1.0999 | V | |
+| Landing level, 30 pF | dropper current down to 5%, 10 uA | 1.0852 | 1.0885 | 1.0895 | V | |
+| Level error at 50 ns, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner | 0.04 | 13.1 (15 pF, 10 uA) | 21.3 | mV | 33 max |
+| Level error at 50 ns, hop train | worst of six hops at READY's rate, 10 uA and 5 mA | 0.6 | 15.2 (15 pF, 10 uA) | 23.6 | mV | 33 max (own row) |
+| Lowest level, nominal | 15 and 30 pF, 10 uA to 5 mA, every corner, single hop from a settled 1.4 V | 1.0764 | 1.0935 (15 pF, 10 uA) | 1.0999 | V | 1.067 min |
+| Lowest level, hop train | worst of six hops at READY's rate, 10 uA and 5 mA | 1.0689 | 1.0880 (15 pF, 5 mA) | 1.0997 | V | 1.067 min (own row) |
+| Level error at 50 ns, mismatch | 15 and 30 pF, 10 uA, 100 samples | 0.1 | | 45.2 | mV | 33 max, missed in 5 samples |
+| Lowest level, mismatch | 15 and 30 pF, 10 uA, 100 samples | 1.0491 | | 1.1182 | V | 1.067 min, missed in 13 samples |
+| Loop closing after TRIP | FIRE's fall, `downhop` at tt, nominal and samples | 21.3 | 26.3 (15 pF) | 27.0 | ns | |
 | Peak after the loop closes | tt, 15 pF, 10 uA and 5 mA | | 1.114, 1.135 | | V | |
 | Up-hop settling, 10 uA | 1.1 to 1.4 V within 2%, 30 pF | 132 | 192 | 245 | ns | 300 max |
 | Up-hop settling, 5 mA | 1.1 to 1.4 V within 2%, 30 pF | 138 | 195 | 287 | ns | 300 max |
@@ -79,7 +79,7 @@ figure outside its limit is marked "missed".
 | Phase margin in the hop | hold follower, Miller-plate follower, hold servo; 10 uA and 5 mA | 54.8 | 60.2 | 90.1 | deg | 45 min |
 | Output at 5 mA | VDD 1.71 V, ss, -40 and 85 C | 1.4002 | | 1.4039 | V | 1.37 min |
 | Level after start-up | supply ramp from 0 V; a down-hop meets its rows from 4 us after the ramp (section 5) | 1.4024 | 1.4057 | 1.4085 | V | 1.372 to 1.428 |
-| Model landing less transistors | tt, 15 and 30 pF | -1.23 | -1.10 (15 pF) | -1.10 | mV | 10 max |
+| Model landing less transistors | tt, 15 and 30 pF | -1.15 | -1.15 (15 pF) | -0.98 | mV | 10 max |
 | Held pass current error, 5 mA | 20 ns after FIRE | +0.70 | +0.93 | +2.04 | % | +-2 (own row), missed at ss_hot |
 | Held pass current error, 1 mA | 20 ns after FIRE | -0.62 | +0.58 | +0.67 | % | |
 | Held pass current error, 10 uA | 20 ns after FIRE | -2.4 | +5.7 | +9.7 | uA | +-2 (own row), missed |
@@ -88,16 +88,16 @@ figure outside its limit is marked "missed".
 | Midpoint comparator offset, sigma | FIRE high, 20 samples, tt and ss_cold | 2.87 | 2.87 | 3.22 | mV | 3 max (own row), missed at ss_cold |
 | Midpoint comparator delay | worst of 40, 70 and 100 mV/ns | 0.48 | 0.52 | 0.53 | ns | 0.40 max (own row), missed |
 | Timer trip spread, sigma | 0.5 and 2 ns windows, 20 samples | 82 | 82 | 101 | ps | 60 max (own row), missed |
-| Dropper current spread, sigma/mean | 20 samples, tt and ss_cold | 3.94 | 3.94 | 4.30 | % | 3 max (own row), missed |
+| Dropper current spread, sigma/mean | 20 samples, tt and ss_cold | 3.95 | 3.95 | 4.32 | % | 3 max (own row), missed |
 | VGD rail loop phase margin | driver and dropper drawn, `signoff/ad_driver.toml` | 70.5 | | 75.8 | deg | 45 min (own row) |
-| VGD rail start-up | supply and IBN from 0 V over 1 us, VGD within 2 mV | 3.6 | | 3.96 | us | 10 max (own row) |
+| VGD rail start-up | supply and IBN from 0 V over 1 us, VGD within 2 mV | 3.67 | | 4.02 | us | 10 max (own row) |
 | Sequencer setup slack | routed, slow and fast, 5% derate | | 5.545 | | ns | 0 min |
 | Sequencer hold slack | routed, slow and fast, 5% derate | | 0.089 | | ns | 0 min |
 | Sequencer routing and DRC violations | routed | | 0 | | | 0 max |
 
 The whole-circuit function run (down-hop, up-hop, a rejected overlapping request and a hop
 at 5 mA, with the sequencer in d_cosim) counts no error at any corner; its 5 mA down-hop
-is 0.01 to 21.9 mV off 1.1 V at 50 ns and never below 1.084 V. A reset during the hold
+is 0.002 to 21.9 mV off 1.1 V at 50 ns and never below 1.085 V. A reset during the hold
 phase brings VDDINT back within 2.6 to 7.0 mV of 1.4 V after 300 ns.
 
 ## 5. Down-hop sequence
@@ -113,7 +113,7 @@ C1, which turns the dropper off. The dropper's gate is driven to the VGD rail, w
 follower holds where the dropper's reference stack carries the rail current, so the gate
 drive and the dropper current keep their level when down-hops follow one another at the
 rate that READY allows. The sequencer sees TRIP through two flip-flops, lowers FIRE
-and raises READY, and the regulator's loop closes as FIRE falls. A request while READY is low is rejected. After power-up, a down-hop meets its rows from 4 us after VDD, VREF and IBIAS reach their levels, once the VGD rails and the bias lines have settled (`make hop-after-startup`: all three ramped from 0 V over 100 ns, 15 pF, 10 uA, drawn blocks extracted, every corner: 4.32 ns, 17.0 mV at 50 ns and 1.0792 V lowest at worst). READY, which the sequencer raises 32 clock cycles after reset, does not show this, and a down-hop requested earlier fails: one requested 3 us after the ramp never reached 1.115 V at tt. If TRIP does not come within 8
+and raises READY, and the regulator's loop closes as FIRE falls. A request while READY is low is rejected. After power-up, a down-hop meets its rows from 4 us after VDD, VREF and IBIAS reach their levels, once the VGD rails and the bias lines have settled (`make hop-after-startup`: all three ramped from 0 V over 100 ns, 15 pF, 10 uA, drawn blocks extracted, every corner: 4.41 ns, 18.3 mV at 50 ns and 1.0801 V lowest at worst). READY, which the sequencer raises 32 clock cycles after reset, does not show this, and a down-hop requested earlier fails: one requested 3 us after the ramp never reached 1.115 V at tt, ss_hot and ss_cold. If TRIP does not come within 8
 cycles, FIRE falls and ERR is set until reset. The up-hop lowers SEL_LO, and the regulator
 slews VDDINT to 1.4 V.
 

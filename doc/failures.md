@@ -9,10 +9,10 @@ The rows still missed are listed below with their best figure from the last
 
 | Row | Best figure | Attempts recorded |
 |---|---|---|
-| landing_50ns, undershoot (mismatch samples) | 43.0 mV (6 of 100 samples outside); 15 of 100 samples below 1.067 V, lowest 1.0476 V | 16, 23, 34, 38, 40, 50 to 52, 59, 64 |
+| landing_50ns, undershoot (mismatch samples) | 45.2 mV (5 of 100 samples outside); 13 of 100 samples below 1.067 V, lowest 1.0491 V | 16, 23, 34, 38, 40, 50 to 52, 59, 64 |
 | held_current_light | -2.4 to +9.7 uA 20 ns after FIRE | 59 |
 | held_current_heavy | +2.04% at ss_hot | 63 |
-| dropper_spread | 4.30% at ss_cold | 19, 20, 21, 64 |
+| dropper_spread | 4.32% at ss_cold | 19, 20, 21, 64 |
 | timer_spread | 101 ps at ss_cold | 22, 40, 41, 50 |
 | midpoint_offset | 3.22 mV at ss_cold | 16, 18, 35 |
 | midpoint_delay | 0.53 ns | 12, 17, 18 |
@@ -753,23 +753,25 @@ The rows still missed are listed below with their best figure from the last
   from RD, and a matched diode (6/0.5 um on 0.17 uA) with a 0.42/1 um pfet in a well of
   its own sets its rest level, so at rest the stack carries exactly the rail current and
   the loop is first order on C1 (phase margin 70.5 deg or more, ``rail_phase_margin``).
-  IBN is copied by two 4.5/14 um devices in series into 8/8 um mirrors (1:6), and a
+  IBN is copied by two 4.4/14 um devices in series into 8/8 um mirrors (1:6), and a
   4/0.15 um nfet on ``on``, driven by TRIP, opens the switch's nfet at once, which takes
   the sag at TRIP from about 20 to 3 mV (block prototype, tt).
 - Result (``signoff run signoff/autodrop.toml``, drawn blocks extracted): the slowest hop of
-  the train is 7.52 ns (ff_hot, 30 pF, 10 uA), VGD stays within 0.6 mV from hop to hop at
-  every corner, the level at 50 ns is 23.4 mV from 1.1 V at worst and the lowest level
-  1.0687 V. The quiescent current is 154.25 uA against 154.10 uA before. The driver's
-  tau_ON at ss_cold rose from 0.287 to 0.297 ns (``gate_rise``, 0.3 ns limit).
+  the train is 7.69 ns (ss_hot, 30 pF, 10 uA), VGD stays within 0.6 mV from hop to hop at
+  every corner, the level at 50 ns is 23.6 mV from 1.1 V at worst and the lowest level
+  1.0689 V. With IBN copies of 4.5/14 um the rail took 0.08 uA more than before and the
+  quiescent current read 154.25 uA; at 4.4/14 um the rail runs 2% lower, the dropper
+  current with it, and the quiescent current is 153.99 uA against 154.10 uA before. The
+  driver's tau_ON at ss_cold rose from 0.287 to 0.296 ns (``gate_rise``, 0.3 ns limit).
 - Left open: the mismatch rows moved. ``landing_50ns`` went from 47.5 mV (3 of 100 samples
-  outside) to 43.0 mV (6 of 100), ``undershoot`` from 1.0665 V (1 of 100) to 1.0476 V
-  (15 of 100, samples 4 and 8 at every corner), and ``dropper_spread`` from 3.94 to 4.30%
+  outside) to 45.2 mV (5 of 100), ``undershoot`` from 1.0665 V (1 of 100) to 1.0491 V
+  (13 of 100; sample 4 at every corner, sample 8 at every corner but tt), and ``dropper_spread`` from 3.94 to 4.32%
   at ss_cold. The ten fixed-seed samples are shared by every corner, and ngspice draws the
   devices in netlist order, so the replica's new devices redraw the replica, timer, driver
-  and dropper of every sample; two of the ten draws now land low at every corner. At
-  ss_cold, 15 pF the lowest level over the ten samples has a mean of 1.0737 V and a sigma
-  of 14.5 mV, against 1.0801 V and 13.6 mV before (``downhop``, extracted). The regulated
-  rail itself widens the replica delay's spread from 54 to 60 ps (70 seeds, ss_cold, the
+  and dropper of every sample; two of the ten draws now land low at nearly every corner. At
+  ss_cold, 15 pF the lowest level over the ten samples has a mean of 1.0747 V and a sigma
+  of 14.2 mV, against 1.0801 V and 13.6 mV before (``downhop``, extracted). The regulated
+  rail itself widens the replica delay's spread from 56 to 62 ps (70 seeds, ss_cold, the
   same draws with the replica's rail put back to a diode, extracted replica), and the
   follower's level offset adds about 1.4% to the dropper current's spread. A loop
   resistor four times longer left the replica delay's spread unchanged.
