@@ -378,68 +378,68 @@ temperature and passives of each crossing and its main figures.
      - 50 ns error, worst (mV)
      - Lowest level 15 / 30 pF, worst of 10 uA to 5 mA (V)
    * - tt, 1.80 V, 27 C
-     - 1.46
-     - 0.19
+     - 1.44
+     - 0.20
      - 0.52
      - 6.4
      - 825
      - +5.7, +0.9
-     - 12.6
-     - 1.089 / 1.085
+     - 13.1
+     - 1.091 / 1.087
    * - ss, 1.95 V, 85 C, high
-     - 1.47
-     - 0.20
+     - 1.43
+     - 0.21
      - 0.56
      - 9.5
      - 712
      - +7.6, +1.2
-     - 22.3
-     - 1.074 / 1.079
+     - 22.0
+     - 1.079 / 1.081
    * - ss, 1.95 V, -40 C, high
-     - 1.60
-     - 0.18
+     - 1.59
+     - 0.19
      - 0.52
      - 5.3
      - 998
      - +0.6, +0.9
-     - 13.3
-     - 1.078 / 1.080
+     - 13.2
+     - 1.080 / 1.081
    * - ff, 1.71 V, 85 C, low
-     - 1.39
-     - 0.19
+     - 1.36
+     - 0.20
      - 0.49
      - 7.3
      - 672
      - +9.1, +1.5
-     - 20.0
-     - 1.076 / 1.081
+     - 21.0
+     - 1.076 / 1.082
    * - ff, 1.71 V, -40 C, low
-     - 1.51
+     - 1.50
      - 0.17
      - 0.48
      - 3.5
      - 959
      - +0.1, +0.4
-     - 6.3
-     - 1.082 / 1.090
+     - 6.2
+     - 1.083 / 1.090
    * - ff, 1.95 V, 85 C, low
-     - 1.41
-     - 0.15
+     - 1.37
+     - 0.16
      - 0.52
      - 9.4
      - 665
      - +9.7, +1.0
-     - 14.9
-     - 1.075 / 1.084
+     - 15.5
+     - 1.076 / 1.085
    * - ss, 1.71 V, -40 C, low
-     - 1.57
+     - 1.56
      - 0.29
      - 0.53
      - 2.9
      - 1016
      - +0.3, +0.6
-     - 18.4
-     - 1.083 / 1.086
+     - 18.6
+     - 1.083 / 1.085
    * - ff, 1.95 V, -40 C, high
      - 1.53
      - 0.13
@@ -447,21 +447,22 @@ temperature and passives of each crossing and its main figures.
      - 5.8
      - 940
      - -1.2, +0.7
-     - 10.3
-     - 1.075 / 1.084
+     - 10.2
+     - 1.076 / 1.084
    * - ff, 1.71 V, 85 C, high
-     - 1.39
-     - 0.19
+     - 1.36
+     - 0.20
      - 0.49
      - 7.5
      - 656
      - +5.3, +1.5
-     - 15.7
-     - 1.085 / 1.085
+     - 17.4
+     - 1.085 / 1.086
 
 Every block keeps its function and every down-hop holds at every crossing: the hop at
-10 uA takes 7.7 ns at most, the level 50 ns after the request is 22.3 mV from 1.1 V at
-most, and the lowest level is 1.074 V or more, at every load. The fast, hot crossings,
+10 uA takes 7.9 ns at most, the level 50 ns after the request is 22.0 mV from 1.1 V at
+most, and the lowest level is 1.076 V or more, at every load (rerun with the regulated
+VGD rails). The fast, hot crossings,
 which failed in the earlier run of this section (made before the drawn timer, the drain
 sensor and the new pass device were in the macro, the regulator 219 to 440 mV high at
 10 uA), now hold: the pass device leaks 0.08 nA or less with its gate at VDD, and at
@@ -493,9 +494,9 @@ the run that covers it.
      - The command bench ``model`` runs the parameter decks and the whole-circuit
        ``downhop`` at the same corner and C_L, and prints every parameter beside
        ``landing_diff_mv``.
-     - Row ``model_agreement`` at tt, 15 and 30 pF: -0.9 mV (15 pF) and -1.0 mV (30 pF). ``make landing`` at
-       the other corners: -4.1 to +13.3 mV at 15 and 30 pF, the largest at ss_cold, 15 pF, where the model's
-       window is 0.12 ns short (Design failures, sections 45 to 49).
+     - Row ``model_agreement`` at tt, 15 and 30 pF: -1.2 mV (15 pF) and -1.0 mV (30 pF). ``make landing`` at
+       the other corners: -2.4 to +8.6 mV at 15 and 30 pF, the largest at ss_cold, 15 pF (Design
+       failures, sections 45 to 49).
    * - M2
      - The timer trips early when the C1 window is short (t_dt falls to 0.1 ns or less
        below 0.25 to 0.5 ns of window), so a hop whose window lies near that edge lands
@@ -698,6 +699,6 @@ Two more faults came up while the hold was built. The boosts that switch on at t
 were first mirrored from IBN and kicked it by about 6 mV more than before, which moved the
 timer, replica and comparator and raised the landing by about 5 mV at tt, so that the
 model's agreement fell to -10.4 mV; the boosts now come from a line of their own (ibh,
-a vcp copy into a 1/1 diode with 1 pF), and ``model_agreement`` reads -5.0 mV (15 pF) and -3.6 mV (30 pF). The
+a vcp copy into a 1/1 diode with 1 pF). The
 sense fingers were first 1 um wide, whose narrow-width threshold shift made the sense
 ratio differ by 4% between the two gates (Design failures, section 55).

@@ -94,7 +94,7 @@ N 1120 -270 1120 -470 {}
 T {LVT switch pair passes
 VGD fully at ss_cold,
 24 um NMOS for tau_ON
-0.29 ns drawn} 760 -160 0 0 0.2 0.2 {}
+0.30 ns drawn} 760 -160 0 0 0.2 0.2 {}
 T {TRIP pulls G down
 without the logic delay} 1240 -160 0 0 0.2 0.2 {}
 T {Regulated VGD rail
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 20 40 0 0 {name=l55 lab=VDD}
 N 20 40 180 40 {}
 N 180 40 340 40 {}
 N 340 40 660 40 {}
-T {two 4.4/14 in series, about 0.64 uA;
+T {two 4.4/14 in series, about 0.66 uA;
 wide devices, so the copy of IBN
 holds its ratio over corners} -160 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -132,7 +132,7 @@ N 180 130 180 150 {}
 N 180 150 500 150 {}
 N 500 150 600 150 {}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l56 lab=RD}
-T {8/8 units, 1:6, about 4 uA;
+T {8/8 units, 1:6, 3.9 uA at tt;
 0.2 V from VDD at ss_cold} 60 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=MPB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l57 lab=pb}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 400 250 0 0 {name=l82 lab=B}
 N 500 250 500 230 {}
 N 500 200 500 230 {}
 T {MB at MF's density sets B one
-Vgs above VGD; MRL, 60 to 90 kOhm
+Vgs above VGD; MRL, 60 to 100 kOhm
 in a well of its own, turns the
 stack's error into MF's drive} 240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 190 0 0 {name=MF L=0.5 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -182,7 +182,7 @@ N 660 530 660 570 {}
 N 660 600 660 630 {}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l64 lab=VSS}
 T {sink for MF and MB,
-about 0.64 uA} 700 560 0 0 0.2 0.2 {}
+about 0.66 uA} 700 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 430 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 860 460 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l66 lab=VGD}
@@ -196,4 +196,4 @@ N 660 -140 660 -110 {}
 C {devices/lab_pin.sym} 660 -110 0 1 {name=l81 lab=VSS}
 T {TRIP opens the nfet
 switch at once, so MN7
-draws no charge from VGD} 560 -60 0 0 0.2 0.2 {}
+draws little charge from VGD} 560 -60 0 0 0.2 0.2 {}

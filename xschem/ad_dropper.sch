@@ -101,5 +101,5 @@ N 660 -1080 660 -1030 {}
 C {devices/lab_pin.sym} 660 -410 0 1 {name=l36 lab=S}
 C {devices/lab_pin.sym} 360 -1060 0 0 {name=l40 lab=R}
 T {16 in series of 16 in parallel, units of the
-dropper finger, about 4 uA; gates on R,
+dropper finger, 3.9 uA at tt; gates on R,
 top drain on RD, sigma(Vt) 1.4 mV} 400 -360 0 0 0.2 0.2 {}

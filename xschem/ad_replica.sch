@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 20 40 0 0 {name=l206 lab=VDD}
 N 20 40 180 40 {}
 N 180 40 340 40 {}
 N 340 40 660 40 {}
-T {two 4.4/14 in series, about 0.64 uA;
+T {two 4.4/14 in series, about 0.66 uA;
 wide devices, so the copy of IBN
 holds its ratio over corners} -160 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 100 0 0 {name=MP7 L=8 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -127,7 +127,7 @@ N 180 130 180 150 {}
 N 180 150 500 150 {}
 N 500 150 600 150 {}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l207 lab=rdr}
-T {8/8 units, 1:6, about 4 uA;
+T {8/8 units, 1:6, 3.9 uA at tt;
 0.2 V from VDD at ss_cold} 60 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=MPB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l208 lab=pb}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 400 250 0 0 {name=l302 lab=br}
 N 500 250 500 230 {}
 N 500 200 500 230 {}
 T {MB at MF's density sets B one
-Vgs above VGD; MRL, 60 to 90 kOhm
+Vgs above VGD; MRL, 60 to 100 kOhm
 in a well of its own, turns the
 stack's error into MF's drive} 240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 190 0 0 {name=MF L=0.5 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -177,7 +177,7 @@ N 660 530 660 570 {}
 N 660 600 660 630 {}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l215 lab=VSS}
 T {sink for MF and MB,
-about 0.64 uA} 700 560 0 0 0.2 0.2 {}
+about 0.66 uA} 700 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 430 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 860 460 0 1 {name=l216 lab=VSS}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l217 lab=vgdr}
@@ -257,7 +257,7 @@ N 1500 20 1460 20 {}
 N 1460 20 1460 70 {}
 C {devices/lab_pin.sym} 1460 690 0 1 {name=l36 lab=VSS}
 T {16 in series of 16 in parallel, units of the
-dropper finger, about 4 uA; gates on vgdr,
+dropper finger, 3.9 uA at tt; gates on vgdr,
 top drain on rdr, sigma(Vt) 1.4 mV} 1200 740 0 0 0.2 0.2 {}
 N 1220 70 1220 55 {}
 N 1220 55 1260 55 {}

@@ -57,7 +57,7 @@ testbenches (schematic, tt, `signoff run signoff/autodrop.toml`).
 | ad_pass | VDD VSS G DRV VOUT IADAPT HOP VLO F IBN | pfet_01v8 pass device of 88 fingers of 4/0.25 um, a 1:88 adaptive-bias copy, Cc 0.8 pF with Rz 44 kOhm, the 31 kOhm minimum load, and the sensed hold: a 1:44 sense copy whose drain an equalizer holds at VOUT between hops and at VLO in the hop, a 14-unit current copier of which 3 units are cut in the hop, 1 pF of integrator on the copier node and a 0.1 pF level shift onto F |
 | ad_cmp_mid | VDD VSS INP INN OUT IBN FIRE | NMOS pair 40/0.3 um, low-threshold loads 8/0.6 um, 175 uA more tail while FIRE is high; offset sigma 2.87 mV, t_dm 0.49 to 0.52 ns, 21.5 uA idle |
 | ad_timer | VDD VSS FIRE REP MID TRIP IBN IBP | PMOS sources 22/1 and 23.8/1 um into C1 and C2 (four 50 fF units each), a PMOS-input comparator with a 12/0.3 um pair, a two-gate trip path, a maximum on-time ramp (12.2 ns on the schematic, 15.3 ns drawn); trip spread sigma 116 ps on the schematic, 82 ps drawn |
-| ad_driver | VDD VSS VGD FIRE TRIP G IBN RD | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, a TRIP switch that opens the gate's nfet at once, and the regulated rail: 4 uA into the stack's drain RD, an lvt follower (18/0.5 um, 0.5 uA) from RD onto VGD whose rest level a matched diode and a 0.42/1 um pfet set, and 18 pF; tau_ON 0.296 ns drawn at ss_cold, rail loop 70.5 deg or more |
+| ad_driver | VDD VSS VGD FIRE TRIP G IBN RD | NAND and inverter chain (12/5 um) with a low-threshold transmission gate (24 um NMOS) from the VGD rail, a TRIP pull-down, a TRIP switch that opens the gate's nfet at once, and the regulated rail: 3.9 uA (tt) into the stack's drain RD, an lvt follower (18/0.5 um, 0.5 uA) from RD onto VGD whose rest level a matched diode and a 0.42/1 um pfet set, and 18 pF; tau_ON 0.296 ns drawn at ss_cold, rail loop 70.5 deg or more |
 | ad_dropper | D G S R RD | nfet_01v8, 256 fingers of 0.42 um by 0.35 um, and the reference stack (16 in series of 16 units) with its gates on R and its top drain on RD; 1.31 to 1.35 mA at 1.1 V over the corners (`dropper_sink`, drawn) |
 | ad_replica | VDD VSS FIRE REP IBN | a copy of the driver on its own regulated rail and stack into a 256-unit dummy gate, a starved discharge into an nfet gate of 0.8/0.8 um and a trim gate of 2.15/2.15 um, MOS rather than MIM so that t_rep follows the transistors |
 
@@ -153,9 +153,9 @@ are listed below in the same way.
 | dropper_spread | sigma/mean 3% or less, 20 samples | 3.95% | 4.32% (ss_cold) | -1.32% | missed, listed |
 
 The down-hop prints the time from TRIP to the loop's closing and the peak of VDDINT after
-it (`close_ns`, `peak_after_close_v`): the loop closes 22 to 27 ns after TRIP, as the
-sequencer lowers FIRE, and the peak after it is 1.112 V at tt, 15 pF and 10 uA, and
-1.135 V at tt, 15 pF and 5 mA (the `func` run: 1.145 V at ss_hot, 5 mA).
+it (`close_ns`, `peak_after_close_v`): the loop closes 21 to 27 ns after TRIP, as the
+sequencer lowers FIRE, and the peak after it is 1.115 V at tt, 15 pF and 10 uA, and
+1.135 V at tt, 15 pF and 5 mA (the `func` run: 1.144 V at ss_hot, 5 mA).
 
 The drawn blocks have configurations of their own, with rows on the block alone, simulated
 on the extracted block at the five corners.
@@ -169,7 +169,7 @@ on the extracted block at the five corners.
 
 At the crossings of process, temperature, supply and passives (`make crossings`, outside
 CI, section 6 of `doc/design_review.rst`) every block keeps its function and every
-down-hop at 10 uA, 1 and 5 mA lands and holds: the hop at 10 uA within 7.7 ns, the level 50 ns after the request within 22.3 mV of 1.1 V and the lowest level at 1.074 V or more. One whole-circuit down-hop
+down-hop at 10 uA, 1 and 5 mA lands and holds: the hop at 10 uA within 7.9 ns, the level 50 ns after the request within 22.0 mV of 1.1 V and the lowest level at 1.076 V or more. One whole-circuit down-hop
 at tt, 15 pF and 10 uA takes 27 s of CPU with the four drawn blocks extracted (`signoff
 sim signoff/autodrop.toml downhop`). In `.ci/run` on a clean clone with an empty HOME (8 cores) the
 specification check of `signoff/autodrop.toml` took 626 s, its planted faults 28 s, and the
@@ -217,13 +217,13 @@ transistors'. The parameters and their sources are listed below, with their valu
 |---|---|---|
 | V_H, V_M before the request, R_L | `ota_block` (`ad_ota.sp`), with VDDINT, VMID and the pass current printed | 1.4057 V, 1.2493 V, 24.2 kOhm |
 | Q_kick | `cmp_block` (`ad_cmp_mid.sp`) | 16.4 fC |
-| I_D at 1.1 and 1.4 V, after the VGD sag | `driver_block` (`ad_driver.sp`) | 1.320, 1.389 mA |
-| tau_ON, tau_OFF, charge-equivalent | `driver_block`, with the charge after FIRE and after TRIP integrated | 0.232, 0.191 ns |
-| t_REP | `replica_delay` (`ad_replica_delay.sp`) | 1.783 ns |
+| I_D at 1.1 and 1.4 V, after the VGD sag | `driver_block` (`ad_driver.sp`) | 1.296, 1.364 mA |
+| tau_ON, tau_OFF, charge-equivalent | `driver_block`, with the charge after FIRE and after TRIP integrated | 0.246, 0.120 ns |
+| t_REP | `replica_delay` (`ad_replica_delay.sp`) | 1.809 ns |
 | t_dm at 40, 70, 100 mV/ns | `cmp_block` | 0.523, 0.507, 0.493 ns |
 | r, t_dt(W) | `model/timer_windows.sp`, the timer alone at eight windows from 0.1 to 2 ns, r from the 1 and 2 ns windows | 1.040; t_dt 0.32 to 0.49 ns |
 | I_held | `hold_sweep` (`ad_pass.sp`), the load's need at 1.1 V plus the held error at 10 uA, 20 ns after FIRE | 51.0 uA |
-| t_close, creep after it | `downhop`, not modelled | 30.0 ns, 0.1 mV (15 pF) |
+| t_close, creep after it | `downhop`, not modelled | 30.0 ns, -0.8 mV (15 pF) |
 | C_VMID, C_c, drains on VDDINT, maximum on-time | design values (the last from the drawn timer's `timer_block`); the drains' 0.42 pF is an estimate | 5 pF, 0.8 pF, 0.42 pF, 15.3 ns |
 
 The agreement at typical is given below (`make landing`, which runs `signoff sim
@@ -234,26 +234,24 @@ same figures at 15 and 30 pF in `signoff run`.
 
 | C_L | Model | Transistors | Difference | C1 window, model and transistors |
 |---|---|---|---|---|
-| 10 pF | 1.0926 V | 1.0934 V | -0.7 mV | 0.243, 0.204 ns |
-| 15 pF | 1.0857 V | 1.0906 V | -5.0 mV | 0.832, 0.818 ns |
-| 30 pF | 1.0841 V | 1.0876 V | -3.6 mV | 2.594, 2.632 ns |
+| 10 pF | 1.1030 V | 1.1010 V | +2.0 mV | 0.254, 0.202 ns |
+| 15 pF | 1.0923 V | 1.0935 V | -1.2 mV | 0.854, 0.833 ns |
+| 30 pF | 1.0875 V | 1.0885 V | -1.0 mV | 2.647, 2.687 ns |
 
 The other corners are listed below (`make landing`, plotted in `doc/landing_vs_cl.png`).
 
 | Corner | 10 pF | 15 pF | 30 pF |
 |---|---|---|---|
-| ss_hot | +14.7 mV | -4.2 mV | -5.0 mV |
-| ss_cold | +15.9 mV | +4.0 mV | -2.1 mV |
-| ff_cold | -9.8 mV | -4.9 mV | -1.4 mV |
-| ff_hot | -7.6 mV | -5.1 mV | -2.4 mV |
+| ss_hot | +16.4 mV | +2.8 mV | -1.4 mV |
+| ss_cold | +15.3 mV | +8.6 mV | -0.2 mV |
+| ff_cold | -6.2 mV | -2.4 mV | +0.4 mV |
+| ff_hot | -3.3 mV | -1.8 mV | -0.1 mV |
 
-Within the specified range of C_L the model agrees within 5.1 mV at every corner. At 10 pF
-the transistors' window closes at ss (MID comes about with REP), and they land at
-1.063 V (ss_hot) and 1.058 V (ss_cold), below the model. The transistors' landing lies a
-few mV above the model's at 15 and 30 pF: in the core the boosts that switch on with the
-hop still kick IBN a little through the cells that share it, which the block testbenches
-do not see (design review, section 9). The model's level 50 ns after the request lies
-16 mV (15 pF) and 8 mV (30 pF) below the transistors' at tt, because the model takes the
+Within the specified range of C_L the model agrees within 2.8 mV at every corner but
+ss_cold, where it lies 8.6 mV above the transistors at 15 pF. At 10 pF the transistors'
+window nearly closes at ss (0.05 ns, MID comes about with REP), and they land at 1.074 V
+(ss_hot) and 1.060 V (ss_cold), below the model. The model's level 50 ns after the request
+lies 12 mV (15 pF) and 5 mV (30 pF) below the transistors' at tt, because the model takes the
 held current 20 ns after FIRE as constant from the start, while at 10 uA the hold's servo
 starts from a larger error and is still settling (Design failures, section 59). The model
 takes the drawn timer's maximum on-time, 15.3 ns at tt, at every corner. It matters only

@@ -71,7 +71,7 @@ figure outside its limit is marked "missed".
 | Level error at 50 ns, mismatch | 15 and 30 pF, 10 uA, 100 samples | 0.1 | | 45.2 | mV | 33 max, missed in 5 samples |
 | Lowest level, mismatch | 15 and 30 pF, 10 uA, 100 samples | 1.0491 | | 1.1182 | V | 1.067 min, missed in 13 samples |
 | Loop closing after TRIP | FIRE's fall, `downhop` at tt, nominal and samples | 21.3 | 26.3 (15 pF) | 27.0 | ns | |
-| Peak after the loop closes | tt, 15 pF, 10 uA and 5 mA | | 1.114, 1.135 | | V | |
+| Peak after the loop closes | tt, 15 pF, 10 uA and 5 mA | | 1.115, 1.135 | | V | |
 | Up-hop settling, 10 uA | 1.1 to 1.4 V within 2%, 30 pF | 132 | 192 | 245 | ns | 300 max |
 | Up-hop settling, 5 mA | 1.1 to 1.4 V within 2%, 30 pF | 138 | 195 | 287 | ns | 300 max |
 | Phase margin | both levels, 10 uA and 5 mA, 15 and 30 pF | 51.4 | 55.0 | 124.8 | deg | 45 min |
@@ -117,10 +117,11 @@ and raises READY, and the regulator's loop closes as FIRE falls. A request while
 cycles, FIRE falls and ERR is set until reset. The up-hop lowers SEL_LO, and the regulator
 slews VDDINT to 1.4 V.
 
-Below 15 pF the fall to the midpoint is shorter than the replica delay, the C1 window
-closes, and the timer trips a comparator delay after MID. The landing then falls to 1.054 V
-at ss_cold and 1.058 V at ss_hot at 10 pF (`make landing`, transistors, no mismatch), below
-the 1.067 V that the specification asks for within its range of C_L.
+Below 15 pF the fall to the midpoint approaches the replica delay, the C1 window nearly
+closes (0.05 ns at ss and 10 pF), and the timer trips about a comparator delay after MID.
+The landing then falls to 1.060 V at ss_cold and 1.074 V at ss_hot at 10 pF (`make
+landing`, transistors, no mismatch), the first below the 1.067 V that the specification
+asks for within its range of C_L.
 
 ## 6. Typical curves
 
