@@ -172,8 +172,9 @@ CI, section 6 of `doc/design_review.rst`) every block keeps its function and eve
 down-hop at 10 uA, 1 and 5 mA lands and holds: the hop at 10 uA within 7.9 ns, the level 50 ns after the request within 22.0 mV of 1.1 V and the lowest level at 1.076 V or more. One whole-circuit down-hop
 at tt, 15 pF and 10 uA takes 27 s of CPU with the four drawn blocks extracted (`signoff
 sim signoff/autodrop.toml downhop`). In `.ci/run` on a clean clone with an empty HOME (8 cores) the
-specification check of `signoff/autodrop.toml` took 626 s, its planted faults 28 s, and the
-whole CI run 787 s, 89 minutes of CPU.
+specification check of `signoff/autodrop.toml` took 708 s, its planted faults 40 s, and the
+whole CI run 890 s, 101 minutes of CPU (787 s and 89 minutes in the run before, on the same
+netlists).
 
 ### 2.1 Landing model
 
